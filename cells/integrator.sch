@@ -323,22 +323,6 @@ C {lab_pin.sym} 2080 140 0 0 {name=l_M40_G sig_type=std_logic lab=phi2_off}
 C {lab_pin.sym} 2120 110 0 1 {name=l_M40_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 140 0 1 {name=l_M40_B sig_type=std_logic lab=vdd}
 T {light switch load} 2140 176 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 280 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 250 0 0 {name=l_C7_c0 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 2100 310 0 0 {name=l_C7_c1 sig_type=std_logic lab=vss}
-T {summing node routing} 2140 316 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 420 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 390 0 0 {name=l_C8_c0 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 2100 450 0 0 {name=l_C8_c1 sig_type=std_logic lab=vss}
-T {summing node routing} 2140 456 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 560 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 530 0 0 {name=l_C9_c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2100 590 0 0 {name=l_C9_c1 sig_type=std_logic lab=vss}
-T {output routing} 2140 596 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 670 0 0 {name=l_C10_c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2100 730 0 0 {name=l_C10_c1 sig_type=std_logic lab=vss}
-T {output routing} 2140 736 0 0 0.2 0.2 {}
 T {INPUT PAIR} -20 -60 0 0 0.3 0.3 {layer=4}
 T {TAIL} -20 220 0 0 0.3 0.3 {layer=4}
 T {TOP SOURCES} -20 360 0 0 0.3 0.3 {layer=4}
@@ -354,4 +338,3 @@ T {REFRESH SWITCHES, PHI1} 820 920 0 0 0.3 0.3 {layer=4}
 T {REFRESH SWITCHES, PHI2} 1240 360 0 0 0.3 0.3 {layer=4}
 T {POWER-DOWN CLAMP} 1240 1200 0 0 0.3 0.3 {layer=4}
 T {PHASE DRIVERS} 1660 -60 0 0 0.3 0.3 {layer=4}
-T {WIRE LOADS} 2080 220 0 0 0.3 0.3 {layer=4}
