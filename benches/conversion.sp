@@ -5,8 +5,10 @@ gleam-stretch conversion of four hits, whole channel with the co-simulated contr
 
 * TIMING
 * The clock's rising edges cross half supply at t0 + n*tclk. E2 of hit k is edge n_k.
+* The CMFB phase counter repeats every 8 cycles, so the four charges see phi2 closed, phi1
+* rising at E1, phi1 closed, and phi1 opening at E1.
 .param tclk=6.25n t0=2n
-.param n1=160 n2=320 n3=480 n4=640
+.param n1=160 n2=322 n3=484 n4=645
 .param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk}
 
 * End phases 1 ns inside the range, interior ones near a third and two thirds of the span.
@@ -44,64 +46,26 @@ xctl clk rst_n pd_req hit_seen cmp pd arm run reset phi1 phi2 mark valid overflo
 * Code lines as one number, read as valid falls
 bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7))/{vddd}
 
-.save v(clk) v(hit) v(run) v(cmp) v(reset) v(valid) v(code)
+.save v(clk) v(hit) v(run) v(cmp) v(reset) v(arm) v(valid) v(code)
 + v(xdut.outp) v(xdut.outn) i(vdd) i(vddd) i(viref)
 .tran 0.5n {tstop}
 
-* MEASURES
-* Charge intervals, from the hit pin to the clock edge E2
-.meas tran hit_1 when v(hit)={vddd/2} rise=1
-.meas tran hit_2 when v(hit)={vddd/2} rise=2
-.meas tran hit_3 when v(hit)={vddd/2} rise=3
-.meas tran hit_4 when v(hit)={vddd/2} rise=4
-.meas tran edge_1 when v(clk)={vddd/2} rise=1 from={e2_1-1n} to={e2_1+1n}
-.meas tran edge_2 when v(clk)={vddd/2} rise=1 from={e2_2-1n} to={e2_2+1n}
-.meas tran edge_3 when v(clk)={vddd/2} rise=1 from={e2_3-1n} to={e2_3+1n}
-.meas tran edge_4 when v(clk)={vddd/2} rise=1 from={e2_4-1n} to={e2_4+1n}
-.meas tran tint_1_ns param='(edge_1-hit_1)*1e9'
-.meas tran tint_2_ns param='(edge_2-hit_2)*1e9'
-.meas tran tint_3_ns param='(edge_3-hit_3)*1e9'
-.meas tran tint_4_ns param='(edge_4-hit_4)*1e9'
-
-* run must rise within half a period after the intended E2, or the measures below fail
-.meas tran run_1 when v(run)={vddd/2} rise=1 from={e2_1} to={e2_1+tclk/2}
-.meas tran run_2 when v(run)={vddd/2} rise=1 from={e2_2} to={e2_2+tclk/2}
-.meas tran run_3 when v(run)={vddd/2} rise=1 from={e2_3} to={e2_3+tclk/2}
-.meas tran run_4 when v(run)={vddd/2} rise=1 from={e2_4} to={e2_4+tclk/2}
-
-* Comparator crossings, in clock periods after E2
-.meas tran cross_1 when v(cmp)={vdd/2} fall=1 from={e2_1} to={e2_1+900n}
-.meas tran cross_2 when v(cmp)={vdd/2} fall=1 from={e2_2} to={e2_2+900n}
-.meas tran cross_3 when v(cmp)={vdd/2} fall=1 from={e2_3} to={e2_3+900n}
-.meas tran cross_4 when v(cmp)={vdd/2} fall=1 from={e2_4} to={e2_4+900n}
-.meas tran x_1 param='(cross_1-edge_1+0*run_1)/tclk'
-.meas tran x_2 param='(cross_2-edge_2+0*run_2)/tclk'
-.meas tran x_3 param='(cross_3-edge_3+0*run_3)/tclk'
-.meas tran x_4 param='(cross_4-edge_4+0*run_4)/tclk'
-
-.meas tran code_early find v(code) when v(valid)={vddd/2} fall=1
-.meas tran code_lower find v(code) when v(valid)={vddd/2} fall=2
-.meas tran code_upper find v(code) when v(valid)={vddd/2} fall=3
-.meas tran code_late find v(code) when v(valid)={vddd/2} fall=4
-
-* FIGURES
-* Two-point calibration from the end phases, applied to the interior crossings
-.meas tran gain_ps param='(tint_4_ns-tint_1_ns)*1e3/(x_4-x_1)'
-.meas tran error_early_ps param='(x_2-x_1)*gain_ps-(tint_2_ns-tint_1_ns)*1e3'
-.meas tran error_late_ps param='(x_3-x_1)*gain_ps-(tint_3_ns-tint_1_ns)*1e3'
-.meas tran bin_ps param='(tint_4_ns-tint_1_ns)*1e3/(code_late-code_early)+0*run_1+0*run_4'
+.include conversion_codes.inc
 
 * Residual of each reset, taken as reset falls
 .meas tran residual_1_mv find par('(v(xdut.outp)-v(xdut.outn))*1e3') when v(reset)={vdd/2} fall=2
 .meas tran residual_4_mv find par('(v(xdut.outp)-v(xdut.outn))*1e3') when v(reset)={vdd/2} fall=5
 
-* Static power while armed (two CMFB phase periods), and the energy of the late conversion
-.meas tran idle_vdd avg i(vdd) from={e2_1-200n} to={e2_1-100n}
-.meas tran idle_vddd avg i(vddd) from={e2_1-200n} to={e2_1-100n}
-.meas tran idle_iref avg i(viref) from={e2_1-200n} to={e2_1-100n}
+* Static power while armed, over two whole CMFB phase periods that start 30 ns after arm rises
+* and end 40 ns before the first hit, and the energy of the late conversion
+.meas tran arm_ns when v(arm)={vddd/2} rise=1
+.meas tran window_after_arm_ns param='(e2_1-150n-arm_ns)*1e9'
+.meas tran idle_vdd avg i(vdd) from={e2_1-150n} to={e2_1-50n}
+.meas tran idle_vddd avg i(vddd) from={e2_1-150n} to={e2_1-50n}
+.meas tran idle_iref avg i(viref) from={e2_1-150n} to={e2_1-50n}
 .meas tran charge_vdd integ i(vdd) from={th4-10n} to={th4+990n}
 .meas tran charge_vddd integ i(vddd) from={th4-10n} to={th4+990n}
-.meas tran static_uw param='-(idle_vdd*vdd+idle_vddd*vddd+idle_iref*vdd)*1e6'
+.meas tran static_uw param='-(idle_vdd*vdd+idle_vddd*vddd+idle_iref*vdd)*1e6+0*window_after_arm_ns'
 .meas tran conversion_pj param='-((charge_vdd-idle_vdd*1u)*vdd+(charge_vddd-idle_vddd*1u)*vddd)*1e12'
 .meas tran power_mw param='(static_uw*1e-6+conversion_pj*1e-12*50e3)*1e3'
 .end

@@ -1,0 +1,240 @@
+import cmath
+import math
+import re
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, "benches/measure")
+import margin  # noqa: E402
+import settle  # noqa: E402
+import tables  # noqa: E402
+
+# Component values of tests/cases/two_pole_loops.sp
+GM1, R1, C1, GM2, R2, RFB, CIN = 1e-3, 100e3, 15.9155e-12, 1e-3, 10e3, 100, 100e-15
+LOOPS = {"pm_diff_deg": (2, 0.4e-12), "pm_diff_reset_deg": (2, 0.8e-12),
+         "pm_cm_deg": (1, 0.2e-12), "pm_cm_refresh_deg": (1, 0.6e-12)}
+
+
+def known_loop(frequency, sides, c2):
+    s = 2j * math.pi * frequency
+    first = GM1 / (1 / R1 + s * C1)
+    feedback_in = RFB + 1 / (s * CIN)
+    load = 1 / (1 / R2 + s * c2 + 1 / feedback_in)
+    divider = (1 / (s * CIN)) / feedback_in
+    return sides * GM2 * load * first * divider
+
+
+def known_margin(sides, c2):
+    low, high = 1e4, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(known_loop(middle, sides, c2)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(known_loop(low, sides, c2)))
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_two_pole_loops_through_both_injections(root, tmp_path, capsys):
+    deck = (root / "tests/cases/two_pole_loops.sp").read_text()
+    deck = deck.replace(".include LOOP_AC", f".include {root / 'benches/loop_ac.inc'}")
+    write(tmp_path / "loops.sp", deck)
+    done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert margin.main(["margin", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    expected = {name: known_margin(*loop) for name, loop in LOOPS.items()}
+    assert len({round(value) for value in expected.values()}) == 4
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.5), name
+    assert figures["pm_deg"] == pytest.approx(min(expected.values()), abs=0.5)
+    assert figures["cm_error_mv"] == pytest.approx(-0.3)
+
+
+def test_margin_of_a_sampled_loop():
+    frequency = [10 ** (4 + k / 20) for k in range(121)]
+    loop = [known_loop(f, 1, 0.6e-12) for f in frequency]
+    value, crossing, low_gain = margin.margin(frequency, loop)
+    assert value == pytest.approx(known_margin(1, 0.6e-12), abs=0.3)
+    assert low_gain == pytest.approx(20 * math.log10(abs(loop[0])))
+
+
+def test_voltage_injection_alone_is_not_the_loop_gain():
+    frequency = 2e8
+    loop = known_loop(frequency, 1, 0.6e-12)
+    ratio = R2 / (RFB + 1 / (2j * math.pi * frequency * CIN))
+    tv, ti = loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+    assert margin.combine(tv, ti) == pytest.approx(loop)
+    assert abs(tv - loop) > 0.1 * abs(loop)
+
+
+def test_positive_feedback_is_refused():
+    frequency = [10 ** (4 + k / 20) for k in range(121)]
+    loop = [-known_loop(f, 1, 0.6e-12) for f in frequency]
+    with pytest.raises(ValueError, match="negative feedback"):
+        margin.margin(frequency, loop)
+
+
+def test_loop_without_crossing_is_refused():
+    frequency = [10 ** (4 + k / 20) for k in range(121)]
+    with pytest.raises(ValueError, match="crossing"):
+        margin.margin(frequency, [0.5 + 0j for _ in frequency])
+
+
+@pytest.mark.parametrize("values, chosen", [([0.1, -3.0, 2.0], -3.0), ([2.0, -3.0, 0.1], -3.0),
+                                            ([-0.2, 0.4], 0.4), ([0.4, -0.2], 0.4)])
+def test_worst_common_mode_in_both_orders(values, chosen):
+    assert margin.worst(values) == chosen
+
+
+def test_common_mode_over_ten_millivolts_fails():
+    op = {"cm_diff_mv": [0.1], "cm_reset_mv": [-12.0], "cm_cm_mv": [0.0], "cm_refresh_mv": [1.0]}
+    with pytest.raises(ValueError, match="not that of a conversion"):
+        margin.common_mode_figures(op)
+
+
+def test_margin_without_its_files_fails(tmp_path, capsys):
+    assert margin.main(["margin", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.startswith("error:")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = write(tmp_path / "loop_ac.txt", " frequency tv_diff tv_diff\n 1e4 0.5\n")
+    with pytest.raises(ValueError, match="values under"):
+        tables.read_wrdata(path)
+
+
+def test_missing_state_fails():
+    ac = {"frequency": [1e4], "tv_diff": [1j], "ti_diff": [1j]}
+    with pytest.raises(ValueError, match="missing"):
+        margin.loop_figures(ac)
+
+
+# START-UP
+
+STEP = 2e-9
+
+
+def start_table(release_at, step_at, ramp_at, n_final=10e-6):
+    """Sense currents that jump to their final value at the given times, on the bench's three events."""
+    columns = {name: [] for name in ["time", "pd_release", "supply_step", "supply_ramp"]}
+    for start in settle.STARTS:
+        for signal in settle.SIGNALS:
+            columns[f"{start}_{signal}"] = []
+    for k in range(int(27e-6 / STEP) + 1):
+        time = k * STEP
+        columns["time"].append(time)
+        columns["pd_release"].append(1.2 if time < 2e-6 else 0.0)
+        columns["supply_step"].append(min(max((time - 1e-6) / 100e-9, 0.0), 1.0) * 1.2)
+        columns["supply_ramp"].append(min(time / 25e-6, 1.0) * 1.2)
+        for start, alive in (("release", release_at), ("step", step_at), ("ramp", ramp_at)):
+            on = time >= alive
+            columns[f"{start}_n"].append(n_final if on else 0.0)
+            columns[f"{start}_p"].append(2 * n_final if on else 0.0)
+            columns[f"{start}_vcm"].append(0.55 if on else 0.0)
+    return columns
+
+
+def test_late_release_reads_late():
+    figures = settle.start_figures(start_table(2.4e-6, 1.15e-6, 20e-6))
+    assert figures["settle_release_ns"] == pytest.approx(400, abs=2 * STEP * 1e9)
+    assert figures["settle_step_ns"] == pytest.approx(50, abs=2 * STEP * 1e9)
+    assert figures["settle_ramp_ns"] == 0
+    assert figures["settle_ns"] == figures["settle_release_ns"]
+
+
+@pytest.mark.parametrize("release_at, step_at, latest", [(2.3e-6, 1.6e-6, "step"), (2.6e-6, 1.2e-6, "release")])
+def test_latest_start_in_both_orders(release_at, step_at, latest):
+    figures = settle.start_figures(start_table(release_at, step_at, 20e-6))
+    assert figures["settle_ns"] == figures[f"settle_{latest}_ns"]
+    assert figures["settle_ns"] == max(figures["settle_release_ns"], figures["settle_step_ns"])
+
+
+def test_late_ramp_reads_from_the_end_of_the_ramp():
+    figures = settle.start_figures(start_table(2.1e-6, 1.2e-6, 25.3e-6))
+    assert figures["settle_ramp_ns"] == pytest.approx(300, abs=2 * STEP * 1e9)
+
+
+def test_reference_that_never_starts_fails():
+    with pytest.raises(ValueError, match="did not start"):
+        settle.start_figures(start_table(30e-6, 1.2e-6, 20e-6))
+
+
+def test_startup_without_its_file_fails(tmp_path, capsys):
+    assert settle.main(["settle", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().out
+
+
+def test_startup_missing_column_fails():
+    columns = start_table(2.1e-6, 1.2e-6, 20e-6)
+    del columns["step_vcm"]
+    with pytest.raises(ValueError, match="missing columns: step_vcm"):
+        settle.start_figures(columns)
+
+
+# CONVERSION
+
+def conversion_run(root, tmp_path, **changes):
+    deck = (root / "tests/cases/conversion_signals.sp").read_text()
+    deck = deck.replace(".include CONVERSION_CODES", f".include {root / 'benches/conversion_codes.inc'}")
+    for name, value in changes.items():
+        deck, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", deck, count=1)
+        assert count == 1, name
+    (tmp_path / "conversion.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M))
+    found["log"] = done.stdout + done.stderr
+    return found
+
+
+def test_conversion_measures_of_known_lines(root, tmp_path):
+    found = conversion_run(root, tmp_path)
+    tint = [7.277, 8.652, 10.121, 11.492]
+    x = [87.5, 101.6, 116.6, 130.5]
+    bin_ps = (tint[3] - tint[0]) * 1e3 / (x[3] - x[0])
+    assert float(found["bin_ps"]) == pytest.approx(bin_ps, abs=0.05)
+    assert float(found["error_early_ps"]) == pytest.approx((x[1] - x[0]) * bin_ps - (tint[1] - tint[0]) * 1e3, abs=0.5)
+    assert float(found["error_late_ps"]) == pytest.approx((x[2] - x[0]) * bin_ps - (tint[2] - tint[0]) * 1e3, abs=0.5)
+    latency = [code - crossing for code, crossing in zip([89, 103, 118, 132], x)]
+    assert float(found["code_spread"]) == pytest.approx(max(latency) - min(latency), abs=0.01)
+    assert float(found["code_spread"]) < 1
+
+
+def test_interior_error_has_its_sign(root, tmp_path):
+    found = conversion_run(root, tmp_path, x2=101.8, x3=116.2)
+    bin_ps = (11.492 - 7.277) * 1e3 / (130.5 - 87.5)
+    assert float(found["error_early_ps"]) == pytest.approx((101.8 - 87.5) * bin_ps - (8.652 - 7.277) * 1e3, abs=0.5)
+    assert float(found["error_late_ps"]) == pytest.approx((116.2 - 87.5) * bin_ps - (10.121 - 7.277) * 1e3, abs=0.5)
+    assert float(found["error_early_ps"]) > 20
+    assert float(found["error_late_ps"]) < -20
+
+
+@pytest.mark.parametrize("codes", [(90, 103, 117, 132), (89, 103, 118, 128), (89, 102, 119, 132)])
+def test_wrong_code_bits_spread_a_count_or_more(root, tmp_path, codes):
+    """Bits 0 and 1 swapped, bit 2 stuck low, bits 0 and 1 swapped in the other hits."""
+    found = conversion_run(root, tmp_path, **{f"code{k + 1}": code for k, code in enumerate(codes)})
+    assert float(found["code_spread"]) >= 1
+
+
+def test_late_run_voids_the_figures(root, tmp_path):
+    found = conversion_run(root, tmp_path, run_delay="3.5n")
+    for name in ["bin_ps", "error_early_ps", "error_late_ps"]:
+        assert found[name] == "failed", name
+
+
+def test_missing_crossing_voids_the_figures(root, tmp_path):
+    """ngspice still prints code_spread, but it rests on the failed x_3, which voids a signoff run."""
+    found = conversion_run(root, tmp_path, x3=150)
+    assert "cross_3 when" in found["log"] and found["x_3"] == "failed"
+    assert found["error_late_ps"] == "failed"
+    assert "Undefined parameter [x_3]" in found["log"]
