@@ -13,10 +13,12 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS) $(TOP)))
 COSIM    := build/cosim/controller_cosim.so
+LAYOUTS  := build/layout/integrator.gds
+KLAYOUT  := HOME=$(XSCHEM_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all netlists cosim test signoff check demo clean
+.PHONY: all netlists cosim layout layout-png test signoff check demo clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -35,6 +37,19 @@ $(COSIM): rtl/controller_cosim.v rtl/controller.sv
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && ngspice -b -q $(VLNGGEN) $(CURDIR)/rtl/controller_cosim.v $(CURDIR)/rtl/controller.sv
 	@test -f $@
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(dir $@) $(XSCHEM_HOME)
+	$(KLAYOUT) -r $<
+	@test -f $@
+
+# A picture of the drawn integrator for the documents
+layout-png: doc/integrator_layout.png
+
+doc/integrator_layout.png: scripts/layout_png.py build/layout/integrator.gds
+	$(KLAYOUT) -rd gds=build/layout/integrator.gds -rd png=$@ -r scripts/layout_png.py
 
 $(PYTHON):
 	python3 -m venv $(VENV)
