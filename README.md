@@ -54,7 +54,7 @@ hit time is that edge less the calibrated interval of the code.
 
 ## Results
 
-All figures come from the schematic netlists (no layout yet), from one run of
+All figures come from the schematic netlists (the drawn integrator is not simulated yet), from one run of
 `signoff run signoff/interpolator.toml` at each CI corner: typ (tt, 1.2 V, 25 C), slow_cold
 (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
@@ -97,10 +97,36 @@ that difference at 50 kHz. The nominal stretch factor was taken with
 `signoff sim signoff/interpolator.toml stretch --corner C --samples 0` at each corner.
 A conversion takes about 0.95 us of dead time, which loses 4.6% of hits at a 50 kHz Poisson rate.
 
+## Layout
+
+The integrator is drawn by `layout/integrator.py`, which places the kit's PCells and wires them at
+explicit coordinates (`make layout` writes `build/layout/integrator.gds`, `make layout-png` the
+picture `doc/integrator_layout.png`). The block is mirrored about its vertical centre line, with the
+n side (sump, foldn, outn, capn) on the left. From the bottom up:
+
+- C1 and C2 (2 pF each) side by side under the vss rail
+- the tail M3, the input pair M1/M2 in two rows of common-centroid units with dummies at the row ends,
+  a substrate tap row, the sinks M10/M11 interdigitated and the NMOS cascodes M8/M9
+- the PMOS cascodes M6/M7 and the fold sources M4/M5, interdigitated, under the vdd rail, with the
+  replica M41..M46 on the centre line and at the ends of the interdigitated rows
+- above the vdd rail a strip with the CMFB switches on both sides and the phase and reset drivers in
+  the middle, closed by a second vss rail, and the CMFB capacitors C6 C4 C3 C5 on top
+- the reset switches M12..M15 beside the core, with the reset lines outside them
+
+The summing nodes stay in the lower half, away from the phase lines in the strip, and the reset lines
+reach the switches along the outer edges.
+
+| Figure (`signoff run signoff/integrator.toml --only drc,lvs,pex`, extracted layout) | Value |
+|---|---|
+| Size, area | 80 um x 108.7 um, 8696 um2 |
+| DRC (kit deck and its maximal deck, one thread) | no violation |
+| LVS | 52 devices and 19 ports match |
+| Wiring capacitance, integrator.wiring_fF | 340.5 fF |
+
 ## Use
 
 Two commands on a fresh machine (IHP SG13G2 under `$PDK_ROOT`, ngspice 45 with d_cosim,
-Verilator, Icarus Verilog, xschem and `signoff` on the path):
+Verilator, Icarus Verilog, xschem, KLayout and `signoff` on the path):
 
 ```
 make demo     # netlists, co-simulation library, then one typical conversion of four hits with its codes
@@ -126,5 +152,7 @@ not built yet.
 | benches/ | ngspice decks of the signoff rows, the controller include, and block benches in blocks/ |
 | sweeps/ | configuration of the block benches, run outside CI |
 | signoff/ | configuration, locked limits copy, open list |
+| layout/ | KLayout script of the drawn integrator |
+| scripts/ | picture of the layout |
 | tests/ | pytest, planted faults in faults/ |
 | doc/ | design review table and design notes |
