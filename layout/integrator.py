@@ -71,7 +71,7 @@ def via(x, y, bottom, top):
 # DEVICES
 
 class Mos:
-    """A PCell row of fingers; columns (source and drain) and gates count from the PCell's origin."""
+    """A PCell row of fingers. Columns (source and drain) and gates count from the PCell's origin, which a mirrored row has on its right."""
 
     def __init__(self, kind, x, y, finger, length, fingers, mirror=False):
         self.pitch = length + 0.38
@@ -102,7 +102,7 @@ class Mos:
 
 
 def gate_bar(mos, fingers, side):
-    """Poly bar above or below the row, one contact a finger; returns the y of its Metal1 strip."""
+    """Poly bar above or below the row with one contact a finger. Returns the y of its Metal1 strip."""
     half = mos.length / 2
     centre = mos.top + 0.45 if side == 'top' else mos.y - 0.45
     y1, y2 = (mos.top, mos.top + 0.6) if side == 'top' else (mos.y - 0.6, mos.y)
@@ -134,12 +134,12 @@ def tap(kind, x1, x2, y):
 
 
 def pattern(units, swapped=False):
-    """Order of the units of two devices A and B: common centroid, and its own mirror image with A and B exchanged."""
+    """Order of the units of devices A and B, a common centroid that is its own mirror image with A and B exchanged."""
     order = ('ABBABAAB' * (units // 8))[:units]
     return order.translate(str.maketrans('AB', 'BA')) if swapped else order
 
 
-# FLOORPLAN (um, x = 0 on the axis of symmetry; the n side is on the left)
+# FLOORPLAN (um), mirrored about x = 0 with the n side on the left
 WIDTH = 80.0
 CF_Y = -40.0             # C1, C2
 CF_SIZE = 36.5
@@ -172,7 +172,7 @@ X_OUT = 10.0
 X_BOT = 12.0
 X_TAIL = (2.0, 7.5)
 X_VBN = 14.0
-X_CMREF = -0.6           # the four replica lines sit on the axis
+X_CMREF = -0.6           # the replica lines run beside the axis
 X_REPFOLD = 0.6
 X_REPBOT = -1.6
 X_REPPAIR = 1.6
@@ -427,7 +427,7 @@ IN_Y, OUT_Y = 48.9, 49.8
 
 
 def inverter(x, fingers):
-    """NMOS above PMOS with their gates joined across the gap; input pad on the left."""
+    """NMOS above PMOS with their gates joined across the gap and the input pad on the left."""
     n = Mos('nmos', x, STRIP_N_Y, 1.0, 0.13, fingers)
     p = Mos('pmos', x, STRIP_P_Y, 2.0, 0.13, fingers)
     for k in range(fingers):
@@ -489,7 +489,7 @@ riser(clamp.col(1), OUT_Y, CMO_LINE, 'Metal4')
 
 
 # CMFB CAPACITORS C6 C4 | C3 C5
-# The sense pair sits inside, the refresh pair outside; each pair is a mirror image.
+# The sense pair sits inside and the refresh pair outside, each pair a mirror image.
 sense = pcell('cmim', w='10u', l='10u')
 for side in (-1, 1):
     for edge, x_top in ((12.5, X_OUT), (25.5, X_REFOUT)):

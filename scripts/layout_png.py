@@ -5,7 +5,7 @@ GDS = globals().get('gds', 'build/layout/integrator.gds')
 PNG = globals().get('png', 'doc/integrator_layout.png')
 WIDTH, HEIGHT = 640, 860
 
-# LAYERS: source, fill colour, stipple (0 solid, 1 hollow, others hatched)
+# LAYERS as source, colour and stipple (0 solid, 1 hollow, others hatched)
 LAYERS = [
     ('31/0', 0xd8d8a0, 1),    # NWell
     ('1/0', 0x30a030, 0),     # Activ
