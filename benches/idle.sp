@@ -51,8 +51,8 @@ rphi2 phi2_source phi2 2k
 
 xbias vdd 0 pd vbn vbp vcn vcp vcm bias
 xmirror vdd 0 pd iref i1p i1n i2p i2n mirror
-xsteering vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen steering
-xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1 phi2 integrator
+xsteering vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated steering
+xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1_gated phi2_gated integrator
 xcomparator vdd 0 pd vbn outp outn cmp comparator
 xwire_outp outp 0 cparasitic C=15f
 xwire_outn outn 0 cparasitic C=15f

@@ -41,7 +41,7 @@ rphi2 phi2_source phi2 2k
 * CHANNEL
 xbias vdd 0 pd vbn vbp vcn vcp vcm bias
 xmirror vdd 0 pd iref i1p_source i1n_source i2p_source i2n_source mirror
-xsteering vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen steering
+xsteering vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated steering
 
 * AMMETERS
 * Each source current is read on its way to the steering switches, at the drain voltage that
@@ -50,7 +50,7 @@ vmeter_i1p i1p_source i1p 0
 vmeter_i1n i1n i1n_source 0
 vmeter_i2p i2p_source i2p 0
 vmeter_i2n i2n i2n_source 0
-xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1 phi2 integrator
+xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1_gated phi2_gated integrator
 xcomparator vdd 0 pd vbn outp outn cmp comparator
 
 * WIRE LOADS AND SYNCHRONISER INPUT

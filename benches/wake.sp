@@ -4,9 +4,9 @@ gleam-stretch wake-up, whole channel: a hit 1 us after power-down release agains
 .include bias_dac.inc
 
 * TIMING
-* pd_req falls at trel. Both hits share one phase, E2 at edges na and nb.
+* pd_req falls at trel, mid-way between two clock edges. Both hits share one phase, E2 at edges na and nb.
 .param tclk=6.25n t0=2n
-.param trel=302n
+.param trel=305.1n
 .param na=208 nb=688
 .param e2_a={t0+na*tclk} e2_b={t0+nb*tclk}
 .param tint=9.337n

@@ -120,8 +120,8 @@ C {lab_pin.sym} 1400 720 0 0 {name=l32 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1400 740 0 0 {name=l33 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1400 760 0 0 {name=l34 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1400 940 0 0 {name=l35 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 1400 960 0 0 {name=l36 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 1400 980 0 0 {name=l37 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1400 960 0 0 {name=l36 sig_type=std_logic lab=phi1_gated}
+C {lab_pin.sym} 1400 980 0 0 {name=l37 sig_type=std_logic lab=phi2_gated}
 C {lab_wire.sym} 1390 900 0 0 {name=l38 sig_type=std_logic lab=cmfb}
 C {lab_wire.sym} 1660 1070 0 1 {name=l39 sig_type=std_logic lab=outp}
 C {lab_wire.sym} 1660 1030 0 1 {name=l40 sig_type=std_logic lab=outn}
@@ -137,3 +137,7 @@ T {STEERING} 620 380 0 0 0.3 0.3 {layer=4}
 T {INTEGRATOR} 1420 550 0 0 0.3 0.3 {layer=4}
 T {COMPARATOR} 2120 860 0 0 0.3 0.3 {layer=4}
 T {WIRE LOADS} 1560 1240 0 0 0.3 0.3 {layer=4}
+C {lab_pin.sym} 600 750 0 0 {name=l90 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 600 770 0 0 {name=l91 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 600 790 0 0 {name=l92 sig_type=std_logic lab=phi1_gated}
+C {lab_pin.sym} 600 810 0 0 {name=l93 sig_type=std_logic lab=phi2_gated}

@@ -619,3 +619,99 @@ T {SWITCH DRIVERS} 3560 -230 0 0 0.3 0.3 {layer=4}
 T {I1 SWITCHES} 3760 -230 0 0 0.3 0.3 {layer=4}
 T {I2 SWITCHES} 5160 -350 0 0 0.3 0.3 {layer=4}
 T {WIRE LOADS} 5910 360 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND2 pull-up} 140 1236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND2 pull-up} 340 1236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1340 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2-stack} 140 1376 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1460 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2-stack} 140 1496 0 0 0.2 0.2 {}
+C {vdd.sym} 120 1170 0 0 {name=lh1 lab=vddd global=false}
+C {vdd.sym} 320 1170 0 0 {name=lh2 lab=vddd global=false}
+N 120 1200 120 1170 {}
+N 320 1200 320 1170 {}
+N 120 1230 120 1310 {}
+N 320 1230 320 1270 {}
+N 120 1270 480 1270 {}
+N 120 1370 120 1430 {}
+C {lab_pin.sym} 120 1340 0 1 {name=lh3 sig_type=std_logic lab=vss}
+N 120 1460 120 1490 {}
+C {gnd.sym} 120 1490 0 0 {name=lh4 lab=vss global=false}
+N 80 1200 80 1340 {}
+C {iopin.sym} -200 1300 0 1 {name=p16 lab=phi1}
+N -200 1300 80 1300 {}
+C {lab_pin.sym} 280 1200 0 0 {name=lh5 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 80 1460 0 0 {name=lh6 sig_type=std_logic lab=latch_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the phase inverter} 540 1236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1460 0 0 {name=M78 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min size logic} 540 1496 0 0 0.2 0.2 {}
+C {vdd.sym} 520 1170 0 0 {name=lh7 lab=vddd global=false}
+N 520 1200 520 1170 {}
+N 480 1200 480 1460 {}
+N 520 1230 520 1430 {}
+N 520 1460 520 1490 {}
+C {gnd.sym} 520 1490 0 0 {name=lh8 lab=vss global=false}
+C {iopin.sym} 800 1330 0 0 {name=p18 lab=phi1_gated}
+N 520 1330 800 1330 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1800 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND2 pull-up} 140 1836 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND2 pull-up} 340 1836 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1940 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2-stack} 140 1976 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2060 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2-stack} 140 2096 0 0 0.2 0.2 {}
+C {vdd.sym} 120 1770 0 0 {name=lh9 lab=vddd global=false}
+C {vdd.sym} 320 1770 0 0 {name=lh10 lab=vddd global=false}
+N 120 1800 120 1770 {}
+N 320 1800 320 1770 {}
+N 120 1830 120 1910 {}
+N 320 1830 320 1870 {}
+N 120 1870 480 1870 {}
+N 120 1970 120 2030 {}
+C {lab_pin.sym} 120 1940 0 1 {name=lh11 sig_type=std_logic lab=vss}
+N 120 2060 120 2090 {}
+C {gnd.sym} 120 2090 0 0 {name=lh12 lab=vss global=false}
+N 80 1800 80 1940 {}
+C {iopin.sym} -200 1900 0 1 {name=p17 lab=phi2}
+N -200 1900 80 1900 {}
+C {lab_pin.sym} 280 1800 0 0 {name=lh13 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 80 2060 0 0 {name=lh14 sig_type=std_logic lab=latch_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1800 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the phase inverter} 540 1836 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 0 {name=M84 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min size logic} 540 2096 0 0 0.2 0.2 {}
+C {vdd.sym} 520 1770 0 0 {name=lh15 lab=vddd global=false}
+N 520 1800 520 1770 {}
+N 480 1800 480 2060 {}
+N 520 1830 520 2030 {}
+N 520 2060 520 2090 {}
+C {gnd.sym} 520 2090 0 0 {name=lh16 lab=vss global=false}
+C {iopin.sym} 800 1930 0 0 {name=p19 lab=phi2_gated}
+N 520 1930 800 1930 {}
+T {CMFB PHASE HOLD} -20 1050 0 0 0.3 0.3 {layer=4}
+T {phases pass only while the latch is clear, so they stop at the hit} -20 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=M85 l=0.25u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off, M65 less M69 junction on sumn} 1340 1236 0 0 0.2 0.2 {}
+N 1320 1230 1320 1290 {}
+C {lab_pin.sym} 1320 1290 0 1 {name=lh17 sig_type=std_logic lab=sumn}
+N 1320 1170 1320 1110 {}
+C {lab_pin.sym} 1320 1110 0 1 {name=lh18 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1320 1200 0 1 {name=lh19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1200 0 0 {name=lh20 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1460 0 0 {name=M86 l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off, M67 less M71 junction on sump} 1340 1496 0 0 0.2 0.2 {}
+N 1320 1430 1320 1370 {}
+C {lab_pin.sym} 1320 1370 0 1 {name=lh21 sig_type=std_logic lab=sump}
+N 1320 1490 1320 1550 {}
+C {lab_pin.sym} 1320 1550 0 1 {name=lh22 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1320 1460 0 1 {name=lh23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1460 0 0 {name=lh24 sig_type=std_logic lab=vss}
+T {LEAKAGE TWINS} 1280 1050 0 0 0.3 0.3 {layer=4}
+T {each summing node gets the same PMOS and NMOS drain area} 1280 1090 0 0 0.2 0.2 {}
+C {lab_wire.sym} 220 1270 0 0 {name=lw0a sig_type=std_logic lab=phi1_nand}
+C {lab_wire.sym} 120 1400 0 1 {name=lw0b sig_type=std_logic lab=phi1_mid}
+C {lab_wire.sym} 220 1870 0 0 {name=lw1a sig_type=std_logic lab=phi2_nand}
+C {lab_wire.sym} 120 2000 0 1 {name=lw1b sig_type=std_logic lab=phi2_mid}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 310 80 310 {}
-L 4 -80 -10 -80 310 {}
-L 4 80 -10 80 310 {}
-T {@symname} -70 315 0 0 0.3 0.3 {}
+L 4 -80 390 80 390 {}
+L 4 -80 -10 -80 390 {}
+L 4 80 -10 80 390 {}
+T {@symname} -70 395 0 0 0.3 0.3 {}
 T {@name} -70 -30 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 L 4 -100 10 -80 10 {}
@@ -58,3 +58,15 @@ T {sumn} -75 264 0 0 0.15 0.15 {}
 B 5 -102.5 287.5 -97.5 292.5 {name=hit_seen dir=inout}
 L 4 -100 290 -80 290 {}
 T {hit_seen} -75 284 0 0 0.15 0.15 {}
+B 5 -102.5 307.5 -97.5 312.5 {name=phi1 dir=inout}
+L 4 -100 310 -80 310 {}
+T {phi1} -75 304 0 0 0.15 0.15 {}
+B 5 -102.5 327.5 -97.5 332.5 {name=phi2 dir=inout}
+L 4 -100 330 -80 330 {}
+T {phi2} -75 324 0 0 0.15 0.15 {}
+B 5 -102.5 347.5 -97.5 352.5 {name=phi1_gated dir=inout}
+L 4 -100 350 -80 350 {}
+T {phi1_gated} -75 344 0 0 0.15 0.15 {}
+B 5 -102.5 367.5 -97.5 372.5 {name=phi2_gated dir=inout}
+L 4 -100 370 -80 370 {}
+T {phi2_gated} -75 364 0 0 0.15 0.15 {}

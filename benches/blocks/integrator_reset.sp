@@ -14,8 +14,8 @@ xbias vdd 0 pd vbn vbp vcn vcp vcm bias
 iref_dac vdd iref_res 1.25u
 rref iref_res iref 100k
 xmirror vdd 0 pd iref i1p i1n i2p i2n mirror
-xsteer vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen steering
-xint vdd_int 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1 phi2 integrator
+xsteer vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated steering
+xint vdd_int 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1_gated phi2_gated integrator
 xcmp vdd 0 pd vbn outp outn cmp comparator
 xwire_p outp 0 cparasitic C=15f
 xwire_n outn 0 cparasitic C=15f

@@ -21,9 +21,12 @@ rrun run_src run 2k
 vsump sump 0 0.55
 vsumn sumn 0 0.55
 vvcm vcm 0 0.55
+* CMFB phases held low, their gated copies unloaded
+vphi1 phi1 0 0
+vphi2 phi2 0 0
 
 xmirror vdd 0 pd iref i1p i1n i2p i2n mirror
-xsteer vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen steering
+xsteer vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated steering
 chit_seen hit_seen 0 10f
 
 .save v(vddd) v(hit) v(run) v(hit_seen) i(vsump) i(vsumn) i(vvcm) i(vdd) i(vddd) v(i1p) v(i1n) v(i2p) v(i2n)
