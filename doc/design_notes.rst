@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level channel was built, with its cause
-and the fix that was kept. Figures name the bench and corner that showed them, all on the
-schematic.
+Each entry is a failure met while the channel was built, with its cause and the fix that was
+kept. Figures name the bench and corner that showed them, on the schematic unless an entry says
+that the integrator was extracted.
 
 Mirror
 ------
@@ -56,6 +56,18 @@ Whole channel
 Steering and stretch bench
 --------------------------
 
+* **Time error moved with the CMFB phase state.** With the four conversion hits placed at
+  different phase states, the interior errors moved from -2.3 and -1.1 ps to 5.3 and 3.0 ps at
+  typ (``signoff sim signoff/interpolator.toml conversion --corner typ``, schematic). The
+  controller stops the phases one cycle after the hit, so a phase could still switch or stay
+  closed during the charge. The steering cell now gates both phases with the hit latch, and the
+  same run gave -0.7 and -2.3 ps.
+* **Idle drift close to the limit.** The idle bench read 53 and 29 pA of leakage into sump and
+  sumn at fast_hot, and 30 ps of error after 50 us of idle. The large PMOS I1 switch sits on
+  sump and the large NMOS one on sumn, so their junctions do not cancel. Two off devices now
+  give both nodes the same drain areas, and the error fell to 1.8 ps
+  (``signoff sim signoff/interpolator.toml idle --corner fast_hot``, schematic).
+
 * **Charge window too early.** A slope window that opened 3.5 ns after the hit caught the OTA's
   first 5 ns at slow_cold and read the factor 3.3% low. The window opens 6 ns after the hit.
 * **The stretch bench did not settle.** The integrator's operating point leaves cmo floating,
@@ -94,8 +106,44 @@ Comparator
 * **Threshold too deep.** A 1.5 width ratio in the input pair gave -24 to -30 mV in moderate
   inversion. A ratio of 1.25 gives -13 to -21 mV over the corners.
 
+Integrator layout
+-----------------
+
+* **via_stack crashed.** The kit's via_stack PCell raises a TypeError when its via counts are
+  strings. Counts are passed as integers, sizes as strings.
+* **M2.d and M1.d minimum area.** via_stack leaves 0.29 um x 0.2 um landing pads on the metals
+  between, and a contact under a Via1 on a gate left too little Metal1. The script adds
+  0.4 um pads on the middle metals and a 0.4 um x 0.3 um Metal1 pad at gate contacts.
+* **M1.b on mirrored devices.** Gate-bar extents came out reversed on mirrored PCells, so the
+  bars of the right-hand reset PMOS were too close. Extents are taken from the lowest and
+  highest gate positions.
+* **Reset lines coupled.** reset_on and reset_off ran 0.6 um apart across the block and coupled
+  14.3 fF. At 1.6 um (2 um on Metal3) it is 4.3 fF.
+* **klayout -t.** In KLayout 0.30 ``-t`` takes no argument, so the technology name was read as a
+  layout file. The script selects the technology itself.
+
+Schematics
+----------
+
+* **Supply symbols are global.** xschem's gnd and vdd symbols add ``.GLOBAL`` lines unless they
+  carry ``global=false``, which every supply symbol now does.
+* **Wires join whatever they cross.** A wire over a pin, or a wire end inside another wire,
+  joins the nets silently. One such short (a1 to a2 in the comparator) was caught by the
+  comparison of sorted device lines before and after the redraw.
+
 Benches
 -------
+
+* **Stability bench slow at the corners.** An operating point of eight channels fell back to
+  true gmin stepping and source stepping at some corners, and the bench ran it twice (one
+  ``op``, one inside ``ac``), up to 5.4 minutes at slow_cold. The operating point that the bench
+  checks is now read from the AC analysis itself: a probe source of zero DC and unit AC multiplies
+  each DC expression, so its small-signal value is the DC value. One operating point remains.
+* **Shunt current counted as leakage.** The idle bench first set ``rshunt=1e10``, as the
+  stability bench does, and read 57 pA of the shunt as summing-node leakage. It keeps the
+  configuration's 1e12 (0.6 pA at vcm).
+* **B-source pwl.** ngspice's ``pwl(time, ...)`` in a B-source takes literal points only, so the
+  drift window of the idle bench is written out in numbers.
 
 * **Stability margins wrong with voltage injection alone.** The OTA's output impedance near
   crossover is not small against the Cf network, so a plain voltage break misread crossover by a

@@ -101,3 +101,120 @@ on the schematic.
      - serious
      - The sinks moved to a line of their own fed from the PMOS line (5 uA more from vdd).
      - ``wake_code`` and ``wake.vcm_error_mv``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read against the specification and the plan, with its netlists,
+benches, logged runs and the waveforms of a typical conversion. Numbering continues after
+DR-13. DR-24 and DR-25 are changes of our own that came out of DR-19 and the idle-drift case,
+and they change the steering cell's ports, so they are listed here for the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - The end phases are 4215 ps apart, so a bin read from two codes can only take a few
+       values. A true bin of 101.5 ps read 100.36 ps and passed, and swapping code bits 0 and 1
+       left every row met.
+     - serious
+     - ``bin_ps`` is the end phases' span over the span of their comparator crossings, before
+       quantization. The bench prints ``code_spread``, the spread of code less crossing over the
+       four hits, which stays below one count for a correct channel.
+     - ``bin_typ``, ``bin``, the project row ``code_spread`` (at most 0.99 count) and
+       ``tests/test_measures.py`` (bits 0 and 1 swapped, bit 2 stuck, a late run edge, a missing
+       crossing). A count error on the hit with the lowest latency moves the spread by one count
+       less the spread that the fractions already have, so the row is tight only while the
+       crossings share their fraction of a period, as the bench places them at typ.
+   * - DR-15
+     - The start-up row took the last 1% excursion of a 25 us ramp less 25 us, floored at zero,
+       and the bias came alive 8 to 15 us into the ramp, so the row could not fail.
+     - serious
+     - Three bias cells start in one run: a power-down release with the supply up, a 100 ns
+       supply step and the 25 us ramp. Each is timed from its own event (pd falling, or the
+       supply reaching its final value) by ``benches/measure/settle.py``, and the row is the latest.
+     - ``bias_startup`` and the known-answer tests of ``settle.py`` (a late start reads late, the
+       latest start in both orders, a reference that never starts, a missing column or file).
+   * - DR-16
+     - The mirror gate lines settle in 60 to 80 ns, so their noise is a frozen error of I1 over
+       the charge that calibration cannot remove. It was missing from the noise budget.
+     - serious
+     - The single-conversion noise is estimated block by block from ``.noise`` (``doc/noise.rst``).
+     - ``doc/noise.rst``, and later the model's ``rms_16_phases``.
+   * - DR-17
+     - The measures that the project wrote (double-injection margins, worst-of selections, the
+       settle time, the code check) had no test with a known answer.
+     - serious
+     - The margins, the common-mode worst-of and the settle time moved to
+       ``benches/measure/margin.py`` and ``settle.py``. The conversion measures are in
+       ``benches/conversion_codes.inc``, which tests drive with synthetic lines.
+     - ``tests/test_measures.py``: four two-pole loops of known margin, with finite impedance on
+       both sides of the break, opened by the AC part of the stability bench
+       (``benches/loop_ac.inc``) in ngspice, worst-of in both orders, positive feedback refused,
+       and missing or garbled inputs, which fail.
+   * - DR-18
+     - Every cell was a grid of devices joined by labels, with no wires.
+     - minor
+     - Each cell is drawn with signal flow from left to right, supplies at top and bottom,
+       wires for local nets and labels for bias lines, control lines and ports. The netlists
+       before and after were compared as sorted device lines without instance names, and were
+       equal for every cell.
+     - The comparison (``awk '/^[Xx]/{ $1=""; print }' build/netlist/CELL.spice | sort``, then
+       ``diff``), and every bench, which runs on the same netlists.
+   * - DR-19
+     - Every bench hit lay a multiple of the 8-cycle phase pattern after the last, so every
+       charge ran with phi2 closed and no phase edge during a charge was ever simulated.
+     - minor
+     - The four conversion hits sit at different phase states (phi2 closed, phi1 rising at E1,
+       phi1 closed, phi1 opening at E1). That moved the time errors by 4 to 7 ps at typ, so the
+       phases are now frozen from the hit latch (DR-24).
+     - ``time_error_early``, ``time_error_late``.
+   * - DR-20
+     - The stretch bench's current ratio (63.88 at typ) is not the channel's stretch factor
+       (63.77 from the crossings), because the OTA does not settle within the charge.
+     - minor
+     - The model will take the charge that the integrator keeps from a block run.
+     - Open: ``model`` and ``model_agreement`` in ``signoff/pending``.
+   * - DR-21
+     - With vddd at 1.08 V and vdd at 1.32 V, pd and reset reach PMOS gates on vdd with a weak
+       high, which may leak into the power-down figure.
+     - minor
+     - None in the design. The powerdown bench runs at both vddd crossings.
+     - ``doc/crossings.rst``.
+   * - DR-22
+     - The static power window held the arm and reset edges.
+     - minor
+     - The window is two whole CMFB phase periods, from 30 ns after arm rises to 40 ns before
+       the first hit. The phase edges inside it belong to the armed channel's static power.
+     - ``power``, with ``conversion.window_after_arm_ns`` printed.
+   * - DR-23
+     - pd_req fell on a clock edge, so the wake-up started on one edge or the next depending on
+       the clock buffer's delay.
+     - minor
+     - pd_req falls at 305.1 ns, mid-way between two clock edges.
+     - ``wake_code``.
+   * - DR-24
+     - A CMFB phase edge between the hit and E2 (the controller stops the phases one cycle
+       after the hit) moves the charge that the integrator keeps.
+     - minor
+     - The steering cell gates phi1 and phi2 with the hit latch, so both phases open at the
+       hit and stay open until arm clears the latch after reset. The steering cell gains the
+       ports phi1, phi2, phi1_gated and phi2_gated, and the top cell routes the controller's
+       phases through it to the integrator.
+     - ``time_error_early``, ``time_error_late``, and the stability bench, whose refresh state
+       passes phi2 through the hold.
+   * - DR-25
+     - After 50 us of armed idle at fast_hot the summing nodes leak 53 and 29 pA, because
+       sump carries the large PMOS I1 switch and sumn the large NMOS one. The differential drift
+       of 0.58 mV moved the next conversion by 30 ps, close to the 35 ps limit.
+     - serious
+     - Two off devices in the steering cell give each summing node the same PMOS and NMOS
+       drain area (3.5 um PMOS on sumn, 1.5 um NMOS on sump, sources on vcm).
+     - The project row ``idle_drift``: a conversion after the drift of one refresh period, preset
+       from the simulated leakage of each summing node, against the same conversion without it.
