@@ -70,3 +70,10 @@ demo: all
 
 clean:
 	rm -rf build
+
+# Crossings of the specification's ranges and the mismatch record, outside CI (doc/crossings.rst)
+crossings: all
+	python3 scripts/crossings.py crossings
+
+mismatch: all
+	python3 scripts/crossings.py mismatch
