@@ -160,11 +160,16 @@ def execute(run):
     run.folder.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     with open(run.output, "w") as output:
-        process = subprocess.Popen(run.command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = run.returncode = os.waitstatus_to_exitcode(status)
+        try:
+            process = subprocess.Popen(run.command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+        except OSError as error:
+            output.write(f"{run.bench} {run.corner}: cannot start {run.command[0]}: {error.strerror}\n")
+            run.returncode, run.cpu_s = 127, 0.0
+        else:
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = run.returncode = os.waitstatus_to_exitcode(status)
+            run.cpu_s = usage.ru_utime + usage.ru_stime
     run.wall_s = time.monotonic() - start
-    run.cpu_s = usage.ru_utime + usage.ru_stime
     run.record.write_text(json.dumps({"command": run.command, "returncode": run.returncode, "cpu_s": run.cpu_s,
                                       "wall_s": run.wall_s, "design": run.design}, indent=1) + "\n")
     print(f"{run.bench} {run.corner}: exit {run.returncode}, {run.cpu_s:.0f} s CPU, {run.wall_s:.0f} s", flush=True)
