@@ -49,6 +49,9 @@ MISMATCH_FIGURES = ["error_early_ps", "error_late_ps", "bin_ps", "code_spread"]
 MISMATCH_CONFIG = "signoff/interpolator.toml"
 MISMATCH_CORNERS = ["typ", "slow_cold"]
 MISMATCH_SAMPLES = 8
+MISMATCH_BELOW = {
+    "conversion.code_spread": (1, "architecture, Benches and rows: code less crossing spreads by less than one count"),
+}
 
 
 @dataclass
@@ -56,11 +59,17 @@ class Bound:
     low: float
     high: float
     source: str
+    below: bool = False       # the value must stay strictly under high
 
     def margin(self, value):
         return min(sign * (value - bar) for sign, bar in ((1, self.low), (-1, self.high)) if bar is not None)
 
+    def holds(self, value):
+        return self.margin(value) > 0 if self.below else self.margin(value) >= 0
+
     def text(self):
+        if self.below:
+            return f"below {self.high:.6g}"
         if self.low is not None and self.high is not None:
             return f"{self.low:.6g} to {self.high:.6g}"
         return f"at least {self.low:.6g}" if self.low is not None else f"at most {self.high:.6g}"
@@ -142,7 +151,8 @@ def row_bounds(rows, corner=None):
             continue
         if row.get("min") is None and row.get("max") is None:
             continue
-        bounds.setdefault(row["figure"], []).append(Bound(row.get("min"), row.get("max"), f"specification row {row['name']}"))
+        bound = Bound(row.get("min"), row.get("max"), f"specification row {row['name']}")
+        bounds.setdefault(row["figure"], []).append(bound)
     return bounds
 
 
@@ -248,7 +258,7 @@ def judge(value, bounds):
     if value is None or not math.isfinite(value):
         return "no value", None
     margin = min(bound.margin(value) for bound in bounds)
-    return ("met" if margin >= 0 else "missed"), margin
+    return ("met" if all(bound.holds(value) for bound in bounds) else "missed"), margin
 
 
 def worst(pairs, bounds):
@@ -257,6 +267,10 @@ def worst(pairs, bounds):
     if not valued:
         return None
     return min(valued, key=lambda pair: min(bound.margin(pair[1]) for bound in bounds))
+
+
+def count(amount, word):
+    return f"{amount} {word}" + "s" * (amount != 1)
 
 
 def number(value):
@@ -324,7 +338,8 @@ def corner_rows(corners):
     for corner in corners:
         vddd = corner.get("params", {}).get("vddd", corner["vdd"])
         passives = ", ".join(corner.get(part, "typ") for part in ("res", "cap", "hbt"))
-        rows.append([f"``{corner['name']}``", corner["process"], f"{corner['vdd']:g}", f"{vddd:g}", f"{corner['temp']:g}", passives])
+        rows.append([f"``{corner['name']}``", corner["process"], f"{corner['vdd']:g}", f"{vddd:g}",
+                     f"{corner['temp']:g}", passives])
     return rows
 
 
@@ -347,7 +362,7 @@ def crossings_section(config_path, config, runs, limits_path, batch):
                   "sets them against each other, and vddd equals vdd except in the two crossings that set them apart, "
                   "which are taken at tt and 25 C.")
     lines += [""] + table(["Crossing", "Process", "vdd (V)", "vddd (V)", "Temperature (C)", "res, cap, hbt"],
-                               corner_rows(config["corner"])) + [""]
+                          corner_rows(config["corner"])) + [""]
     made = [run for run in runs if run.cpu_s is not None]
     cpu = sum(run.cpu_s for run in made)
     designs = sorted({run.design for run in made})
@@ -366,9 +381,9 @@ def crossings_section(config_path, config, runs, limits_path, batch):
                   "and otherwise against the figure that the architecture states. Figures without a bound are "
                   "recorded without a verdict, because neither states one.")
     lines += [""] + table(["Figure", "Bound", "Source"],
-                               [[f"``{figure}``", " and ".join(bound.text() for bound in found),
-                                 "; ".join(bound.source for bound in found)]
-                                for figure, found in bounds.items() if figure.split(".")[0] in benches]) + [""]
+                          [[f"``{figure}``", " and ".join(bound.text() for bound in found),
+                            "; ".join(bound.source for bound in found)]
+                           for figure, found in bounds.items() if figure.split(".")[0] in benches]) + [""]
 
     tables, all_misses, failures = [], [], []
     for title, names in blocks:
@@ -380,23 +395,24 @@ def crossings_section(config_path, config, runs, limits_path, batch):
             all_misses += misses
             failures += [(bench, point.label, point.failure) for point in points if point.failure]
             statements = sorted({run.netlists for run in by_bench.get(bench, {}).values() if run.lines})
-            block += wrap(f"Bench ``{bench}``. signoff sim simulated: {'; '.join(statements) or 'nothing'}.")
+            block += wrap(f"Bench ``{bench}``, on the netlists that signoff sim names: {'; '.join(statements) or 'none'}.")
             block += [""] + table(["Figure", *corners, "Verdict"], rows or [["no figure", *["" for _ in corners], ""]]) + [""]
             block += ["Commands:", "", "::", ""]
-            block += ["   " + " ".join(by_bench[bench][corner].command) for corner in corners if corner in by_bench.get(bench, {})]
+            block += ["   " + " ".join(run.command) for run in by_bench.get(bench, {}).values()]
             block += [""]
         tables += block
 
     missed = [miss for miss in all_misses if miss[3] == "missed"]
     empty = [miss for miss in all_misses if miss[3] == "no value"]
     lines += ["Failures and misses", "~~~~~~~~~~~~~~~~~~~", ""]
-    lines += wrap(f"{len(failures)} of {len(corners) * len(benches)} runs failed, {len(missed)} figures missed "
-                  f"their bound and {len(empty)} gave no value.")
+    lines += wrap(f"{len(failures)} of {len(corners) * len(benches)} runs failed. "
+                  f"{count(len(missed), 'figure')} missed {'its bound' if len(missed) == 1 else 'their bounds'}, "
+                  f"and {count(len(empty), 'figure')} gave no value.")
     lines += [""]
     for bench, label, reason in failures:
         lines += wrap(f"* Run ``{bench}`` at ``{label}`` failed: {rst_text(reason)}", "  ")
     for figure, label, value, _ in missed:
-        lines += wrap(f"* ``{figure}`` at ``{label}`` is {number(value)}, outside "
+        lines += wrap(f"* ``{figure}`` at ``{label}`` is {number(value)}, against the bound "
                       f"{' and '.join(bound.text() for bound in bounds[figure])}.", "  ")
     for figure, label, _, _ in empty:
         lines += wrap(f"* ``{figure}`` at ``{label}`` gave no value.", "  ")
@@ -419,8 +435,8 @@ def mismatch_points(run, samples):
     record with more failures than the logs show is failed as a whole."""
     load(run)
     if run.failure:
-        failed = [Point("nominal", failure=run.failure)] + [Point(f"sample {k}", failure=run.failure) for k in range(1, samples + 1)]
-        return failed[0], failed[1:], [run.failure]
+        failed = [Point(f"sample {k}", failure=run.failure) for k in range(1, samples + 1)]
+        return Point("nominal", failure=run.failure), failed, [run.failure]
     nominal = read_point(run, run.corner, False)
     points = [read_point(run, f"{run.corner} sample {k}", False) for k in range(1, samples + 1)]
     for k, point in enumerate(points, start=1):
@@ -434,7 +450,8 @@ def mismatch_points(run, samples):
     elif counted[4] or counted[1]:
         broken = int(counted[1] or samples)
         for point in points:
-            if counted[4] and Path(counted[4]).resolve() == run.log(f"{run.corner} sample {point.label.split()[1]}").resolve():
+            named = run.log(f"{run.corner} sample {point.label.split()[1]}")
+            if counted[4] and (ROOT / counted[4]).resolve() == (ROOT / named).resolve():
                 point.failure = point.failure or f"signoff: {counted[3]}"
         if broken > sum(bool(point.failure) for point in points):
             notes.append(f"signoff sim reports {broken} of {samples} samples failed and names only the first, "
@@ -460,28 +477,39 @@ def sample_row(point, bounds):
     return cells, "; ".join(words) or "met", bool(words)
 
 
+def mismatch_bounds(rows, corner):
+    bounds = row_bounds(rows, corner)
+    for figure, (high, source) in MISMATCH_BELOW.items():
+        bounds.setdefault(figure, []).append(Bound(None, high, source, below=True))
+    return bounds
+
+
 def mismatch_section(config_path, runs, samples, corners):
     rows_of = configuration(ROOT / config_path).get("spec", [])
+    out = runs[0].folder.parent if runs else Path("build/mismatch")
     lines = ["Mismatch record", "---------------", ""]
-    lines += wrap(f"The conversion bench runs with fixed-seed mismatch at {', '.join(corners)}, "
-                  f"{samples} samples at each, from ``signoff sim {config_path} {MISMATCH_BENCH} --corner C "
-                  f"--samples {samples} --out {runs[0].folder.parent if runs else 'build/mismatch'}/C``. signoff fixes the seeds (sample k "
-                  "draws seed k), so every record draws the same samples, and it runs the nominal conversion "
-                  "beside them. A sample that misses a limit is kept and listed, never replaced by another seed.")
+    lines += wrap(f"The conversion bench runs with fixed-seed mismatch, {samples} samples at "
+                  f"{'each of ' * (len(corners) > 1)}{' and '.join(corners)}, from ``signoff sim {config_path} {MISMATCH_BENCH} --corner C "
+                  f"--samples {samples} --out {out}/C``. signoff fixes the seeds (sample k draws seed k), so every "
+                  "record draws the same samples, and it runs the nominal conversion beside them. A sample that "
+                  "misses a limit is kept and listed, never replaced by another seed.")
     if samples != MISMATCH_SAMPLES or corners != MISMATCH_CORNERS:
         lines += [""] + wrap(f"This record is partial. The full record is {MISMATCH_SAMPLES} samples at "
                              f"{' and '.join(MISMATCH_CORNERS)} (make mismatch), and it has not been run.")
-    lines += [""]
+    limits = []
+    for name in MISMATCH_FIGURES:
+        for corner in corners:
+            for bound in mismatch_bounds(rows_of, corner).get(f"{MISMATCH_BENCH}.{name}", []):
+                limits.append([f"``{name}``", corner, bound.text(), bound.source])
+    lines += [""] + table(["Figure", "Corner", "Limit", "Source"], limits or [["none found", "", "", ""]]) + [""]
+
     trouble = 0
     for run in runs:
-        bounds = row_bounds(rows_of, run.corner)
+        bounds = mismatch_bounds(rows_of, run.corner)
         nominal, points, notes = mismatch_points(run, samples)
         title = f"Corner {run.corner}"
         lines += [title, "~" * len(title), ""]
-        limits = "; ".join(f"``{name}`` {' and '.join(bound.text() for bound in bounds[f'{MISMATCH_BENCH}.{name}'])} "
-                           f"({', '.join(bound.source for bound in bounds[f'{MISMATCH_BENCH}.{name}'])})"
-                           for name in MISMATCH_FIGURES if f"{MISMATCH_BENCH}.{name}" in bounds)
-        lines += wrap(f"Limits at {run.corner}: {limits or 'none found'}. signoff sim simulated: {run.netlists}."
+        lines += wrap(f"The netlists that signoff sim names: {run.netlists}."
                       + (f" The design is that of {run.design}." if run.design else "")
                       + (f" The run took {run.cpu_s / 60:.1f} min of CPU and {run.wall_s / 60:.1f} min of wall time."
                          if run.cpu_s is not None else ""))
@@ -492,8 +520,7 @@ def mismatch_section(config_path, runs, samples, corners):
             if listed_here:
                 listed.append(f"* {point.label} at ``{run.corner}``: {verdict}")
         lines += [""] + table(["Sample", *[f"``{name}``" for name in MISMATCH_FIGURES], "Verdict"], rows) + [""]
-        for note in notes:
-            listed.append(f"* {note}")
+        listed += [f"* {note}" for note in notes]
         if listed:
             lines += ["Failures and misses:", ""]
             for item in listed:
@@ -534,7 +561,8 @@ def csv_line(cells):
 
 def provenance():
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{DOCUMENT}"], cwd=ROOT,
                                  capture_output=True, text=True, check=True).stdout.split("\n")
     except (OSError, subprocess.CalledProcessError):
@@ -554,14 +582,16 @@ def heading():
 
 def write_section(path, name, lines):
     """Replace one marked section of the document and keep the other as it stands."""
-    sections = {"crossings": ["Crossings", "---------", "", "The crossings have not been run yet (make crossings).", ""],
-                "mismatch": ["Mismatch record", "---------------", "", "The mismatch record has not been run yet (make mismatch).", ""]}
+    sections = {
+        "crossings": ["Crossings", "---------", "", "The crossings have not been run yet (make crossings).", ""],
+        "mismatch": ["Mismatch record", "---------------", "", "The mismatch record has not been run yet (make mismatch).", ""],
+    }
     if path.exists():
         text = path.read_text()
         for key in sections:
             found = re.search(rf"(?ms)^\.\. begin {key}\n(.*?)^\.\. end {key}\n", text)
             if found:
-                sections[key] = found[1].rstrip("\n").split("\n") + [""]
+                sections[key] = found[1].strip("\n").split("\n") + [""]
     sections[name] = lines
     body = heading()
     for key, section in sections.items():
@@ -587,6 +617,7 @@ def main(argv):
         parser.error(f"--jobs takes 1 to {MOST_JOBS}")
     if args.samples < 2:
         parser.error("--samples takes 2 or more")
+    os.chdir(ROOT)
     out = Path(args.out or f"build/{args.mode}")
     document = ROOT / args.document
 
@@ -617,7 +648,7 @@ def main(argv):
                 execute(run)
         lines, trouble = mismatch_section(config_path, runs, args.samples, corners)
     write_section(document, args.mode, lines)
-    print(f"{args.document}: {trouble} failures and misses" + (f", {time.monotonic() - start:.0f} s" if not args.no_run else ""))
+    print(f"{args.document}: {trouble} failures and misses" + f", {time.monotonic() - start:.0f} s" * (not args.no_run))
     return 1 if trouble else 0
 
 

@@ -88,6 +88,13 @@ def test_verdicts_at_and_beyond_each_edge():
     assert crossings.judge(None, [both])[0] == "no value"
 
 
+def test_a_bound_below_misses_at_its_edge():
+    below = crossings.Bound(None, 1, "plan", below=True)
+    assert crossings.judge(0.99, [below])[0] == "met"
+    assert crossings.judge(1.0, [below])[0] == "missed"
+    assert below.text() == "below 1"
+
+
 def test_two_bounds_on_one_figure_take_the_tighter():
     bounds = [crossings.Bound(91.8, 103.6, "bin"), crossings.Bound(94.8, 100.6, "bin_typ")]
     assert crossings.judge(93.5, bounds)[0] == "missed"
@@ -114,7 +121,7 @@ def test_known_answer_table_with_a_miss_in_both_orders(tmp_path):
     assert row[1:] == ["234", "612.5 missed", "missed at fast_cold"]
     assert table_row(lines, "settle_step_ns")[1:] == ["210.9", "480", "no bound stated"]
     assert trouble == 1
-    assert any("``startup.settle_ns`` at ``fast_cold`` is 612.5, outside at most 500" in line for line in lines)
+    assert any("``startup.settle_ns`` at ``fast_cold`` is 612.5, against the bound at most 500" in line for line in lines)
 
     swapped = {"corner": CORNERS[::-1], "bench": STARTUP["bench"]}
     lines, trouble = startup_section(tmp_path / "b", ["crossings_post_late.log", "crossings_post_early.log"], swapped)
@@ -220,6 +227,16 @@ def test_mismatch_bin_at_slow_cold_takes_only_the_row_of_every_corner(tmp_path):
     assert any("This record is partial" in line for line in lines)
 
 
+def test_mismatch_code_spread_of_one_count_misses(tmp_path):
+    said = "conversion typ mismatch: code_spread=0.55..1"
+    run = mismatch_run(tmp_path, "typ", ["crossings_conversion_spread.log", "crossings_conversion_met.log"], said)
+    lines, trouble = crossings.mismatch_section("signoff/interpolator.toml", [run], 2, ["typ"])
+    rows = mismatch_table(lines)
+    assert rows["sample 1"] == ["1.5", "-2", "97.7", "1 missed", "missed code_spread"]
+    assert rows["sample 2"][-1] == "met"
+    assert trouble == 1
+
+
 def test_mismatch_failures_that_signoff_counts_fail_the_record(tmp_path):
     seen = tmp_path / "conversion/typ/spec/conversion/typ_sample_1/run.log"
     said = f"conversion typ mismatch: 2 of 2 runs failed: ngspice: Timestep too small; see {seen}"
@@ -256,7 +273,8 @@ def test_crossings_are_the_ones_ci_leaves_out():
     assert ("tt", 1.32, 1.08, 25, "typ", "typ", "typ") in found
     assert ("tt", 1.08, 1.32, 25, "typ", "typ", "typ") in found
     ci_config = tomllib.loads((crossings.ROOT / "signoff/interpolator.toml").read_text())
-    assert config["library"] == ci_config["library"] and config["spice"] == ci_config["spice"]
+    for part in ("library", "cell", "spice"):
+        assert config.get(part) == ci_config.get(part), part
     for bench in config["bench"]:
         assert (crossings.ROOT / bench["deck"]).is_file(), bench["name"]
 
