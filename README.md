@@ -19,19 +19,19 @@ virtual grounds, their drains move by millivolts rather than by the whole output
                  vdd  vddd                                         clk (160 MHz)
                   |    |                                              |
  iref 1.25 uA -> mirror --i1p,i1n,i2p,i2n--> steering --sump,sumn--> integrator --outp,outn--> comparator --cmp-->+
-                  ^                           ^   |                    ^   ^                      |              |
- bias --vbn,vbp,vcn,vcp,vcm-------------------|---|--------------------+   |                      |              v
-                                              |   +--hit_seen------------------------------------------------> controller
- hit (discriminator) -------------------------+                            +--reset,phi1,phi2---------------- (SystemVerilog)
-                                                  <--pd, arm, run------------------------------------------------   |
+                  ^                           ^   |  |                 ^   ^                      |              |
+ bias --vbn,vbp,vcn,vcp,vcm-------------------|---|--|-----------------+   |                      |              v
+                                              |   |  +--phi1_gated,phi2_gated                     |         controller
+                                              |   +--hit_seen------------------------------------------> (SystemVerilog)
+ hit (discriminator) -------------------------+                            +--reset-------------------------   |
+                                                  <--pd, arm, run, phi1, phi2-------------------------------   |
                                                                                                        code, valid, overflow, mark
 ```
-
 | Cell | Contents |
 |---|---|
 | bias | Constant-gm reference on rppd with a start-up latch, gate lines vbn, vbp, vcn, vcp and the common-mode reference vcm (source follower, about 6 kOhm) |
 | mirror | Cascoded mirror bank fed by iref: 64-unit I1 and one-unit I2 in NMOS and PMOS, the sinks on a gate line fed from the PMOS line |
-| steering | Edge-set hit latch, charge and rundown logic, make-before-break switch drivers and the steering pairs on vddd |
+| steering | Edge-set hit latch, charge and rundown logic, make-before-break switch drivers and the steering pairs on vddd, the CMFB phase hold (phases pass only while the latch is clear) and two off devices that balance the summing nodes' junctions |
 | integrator | Folded-cascode OTA, SC CMFB with a replica reference, two 2 pF cap_cmim, reset transmission gates, phase drivers |
 | comparator | Band-limited resistive preamplifier with a built-in -15 mV threshold, gain stages, output inverter |
 | interpolator | Top cell joining the five, with estimated wire loads |
@@ -46,7 +46,7 @@ virtual grounds, their drains move by millivolts rather than by the whole output
 | iref | in | 1.25 uA into the pin from the chip's bias DAC |
 | hit | in | Discriminator output, the rising edge is the hit |
 | hit_seen, cmp | out | Latched hit and comparator decision, to the controller |
-| pd, arm, run, reset, phi1, phi2 | in | From the controller |
+| pd, arm, run, reset, phi1, phi2 | in | From the controller. phi1 and phi2 reach the integrator through the steering cell's phase hold |
 
 The controller adds `code[7:0]`, `valid`, `overflow` and `mark` for the chip. `mark` is high
 for exactly the clock cycle that starts at E2, so the chip latches its coarse time with it. The
@@ -149,10 +149,10 @@ not built yet.
 | cells/ | xschem schematics and symbols, netlisted by `make` into build/netlist/ |
 | rtl/ | controller and its co-simulation wrapper |
 | tb/ | self-checking controller bench (Icarus), with a reset test |
-| benches/ | ngspice decks of the signoff rows, the controller include, and block benches in blocks/ |
-| sweeps/ | configuration of the block benches, run outside CI |
+| benches/ | ngspice decks of the signoff rows, their includes, measure scripts in measure/, block benches in blocks/ and noise benches in noise/ |
+| sweeps/ | configurations of the block benches, the crossings and the noise benches, run outside CI |
 | signoff/ | configuration, locked limits copy, open list |
 | layout/ | KLayout script of the drawn integrator |
-| scripts/ | picture of the layout |
-| tests/ | pytest, planted faults in faults/ |
-| doc/ | design review table and design notes |
+| scripts/ | picture of the layout, crossings and mismatch records, noise budget |
+| tests/ | pytest, test inputs in cases/, planted faults in faults/ |
+| doc/ | design review table, design notes, noise estimate, crossings record, layout picture |
