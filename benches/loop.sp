@@ -70,5 +70,9 @@ xrefresh_i vdd state ph2=1 ic=1
 * Floating refresh-capacitor plates leave the operating point singular without a shunt.
 .option rshunt=1e10
 
-.include loop_ac.inc
+.include loop/ac.inc
+.include loop/diff.inc
+.include loop/reset.inc
+.include loop/cm.inc
+.include loop/refresh.inc
 .end

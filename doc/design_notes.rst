@@ -134,11 +134,16 @@ Schematics
 Benches
 -------
 
-* **Stability bench slow at the corners.** An operating point of eight channels fell back to
-  true gmin stepping and source stepping at some corners, and the bench ran it twice (one
-  ``op``, one inside ``ac``), up to 5.4 minutes at slow_cold. The operating point that the bench
-  checks is now read from the AC analysis itself: a probe source of zero DC and unit AC multiplies
-  each DC expression, so its small-signal value is the DC value. One operating point remains.
+* **Stability bench slow at the corners.** One operating point of eight copies of the channel
+  (four loop states, two injections each) fell back to true gmin stepping and source stepping at
+  some corners, and the bench solved it twice (one ``op``, one inside ``ac``), up to 5.4 minutes
+  at slow_cold. A single channel converges directly in a few seconds. Each loop state now runs
+  in a deck of its own with its two copies (``benches/measure/stability.py``), and the operating
+  point that the bench checks is read from the AC analysis itself: a probe source of zero DC and
+  unit AC multiplies each DC expression, so its small-signal value is the DC value. The bench
+  takes 23 to 27 s at the three corners, and the margins agree with the eight-copy deck to
+  0.01 degree (``signoff sim signoff/interpolator.toml stability --corner C``, integrator
+  extracted).
 * **Shunt current counted as leakage.** The idle bench first set ``rshunt=1e10``, as the
   stability bench does, and read 57 pA of the shunt as summing-node leakage. It keeps the
   configuration's 1e12 (0.6 pA at vcm).

@@ -155,9 +155,10 @@ and they change the steering cell's ports, so they are listed here for the same 
        ``benches/measure/margin.py`` and ``settle.py``. The conversion measures are in
        ``benches/conversion_codes.inc``, which tests drive with synthetic lines.
      - ``tests/test_measures.py``: four two-pole loops of known margin, with finite impedance on
-       both sides of the break, opened by the AC part of the stability bench
-       (``benches/loop_ac.inc``) in ngspice, worst-of in both orders, positive feedback refused,
-       and missing or garbled inputs, which fail.
+       both sides of the break, opened in ngspice by the AC files that the stability and loop
+       benches share (``benches/loop/``), both in one deck and through the stability bench's own
+       script, worst-of in both orders, positive feedback refused, and missing or garbled inputs
+       or a failed simulation, which fail.
    * - DR-18
      - Every cell was a grid of devices joined by labels, with no wires.
      - minor

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, "benches/measure")
 import margin  # noqa: E402
+import stability  # noqa: E402
 import settle  # noqa: E402
 import tables  # noqa: E402
 
@@ -43,20 +44,51 @@ def write(path, text):
     return path
 
 
-def test_two_pole_loops_through_both_injections(root, tmp_path, capsys):
-    deck = (root / "tests/cases/two_pole_loops.sp").read_text()
-    deck = deck.replace(".include LOOP_AC", f".include {root / 'benches/loop_ac.inc'}")
-    write(tmp_path / "loops.sp", deck)
-    done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert margin.main(["margin", str(tmp_path)]) == 0
-    figures = printed(capsys.readouterr().out)
+def check_known_margins(figures):
     expected = {name: known_margin(*loop) for name, loop in LOOPS.items()}
     assert len({round(value) for value in expected.values()}) == 4
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.5), name
     assert figures["pm_deg"] == pytest.approx(min(expected.values()), abs=0.5)
     assert figures["cm_error_mv"] == pytest.approx(-0.3)
+
+
+def test_two_pole_loops_through_both_injections(root, tmp_path, capsys):
+    deck = (root / "tests/cases/two_pole_loops.sp").read_text()
+    deck = deck.replace("STATE", str(root / "tests/cases/two_pole_state.inc")).replace("LOOP", str(root / "benches/loop"))
+    write(tmp_path / "loops.sp", deck)
+    done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert margin.main(["margin", str(tmp_path)]) == 0
+    check_known_margins(printed(capsys.readouterr().out))
+
+
+def signoff_environment(monkeypatch, tmp_path, header):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write(tmp_path / "header.spice", header)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path / "cells.spice", "* no cells\n")))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+
+
+def test_stability_states_in_decks_of_their_own(root, tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path, ".param vdd=1.2\n.param vddd=1.2\n")
+    assert stability.main(["stability", str(root / "tests/cases/two_pole_state.inc")]) == 0
+    check_known_margins(printed(capsys.readouterr().out))
+    assert sorted(path.name for path in tmp_path.glob("loop_*.sp")) == [
+        "loop_cm.sp", "loop_diff.sp", "loop_refresh.sp", "loop_reset.sp"]
+
+
+def test_stability_fails_when_a_state_cannot_be_simulated(root, tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path, ".param vdd=1.2\n.include /nonexistent/models.lib\n")
+    assert stability.main(["stability", str(root / "tests/cases/two_pole_state.inc")]) == 1
+    assert capsys.readouterr().out.startswith("error: diff:")
+
+
+def test_stability_fails_with_the_latch_clear(root, tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path, ".param vdd=1.2\n.param vddd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_VDDD", "3")
+    assert stability.main(["stability", str(root / "tests/cases/two_pole_state.inc")]) == 1
+    assert "hit latch" in capsys.readouterr().out
 
 
 def test_margin_of_a_sampled_loop():
@@ -95,10 +127,13 @@ def test_worst_common_mode_in_both_orders(values, chosen):
     assert margin.worst(values) == chosen
 
 
-def test_common_mode_over_ten_millivolts_fails():
-    op = {"cm_diff_mv": [0.1], "cm_reset_mv": [-12.0], "cm_cm_mv": [0.0], "cm_refresh_mv": [1.0]}
+def test_common_mode_over_ten_millivolts_fails(root, tmp_path):
+    deck = (root / "tests/cases/two_pole_loops.sp").read_text()
+    deck = deck.replace("STATE", str(root / "tests/cases/two_pole_state.inc")).replace("LOOP", str(root / "benches/loop"))
+    write(tmp_path / "loops.sp", deck.replace("xreset_v 0 0 state rst=1 vd=1", "xreset_v 0 0 state rst=40 vd=1"))
+    subprocess.run(["ngspice", "-b", "loops.sp"], cwd=tmp_path, capture_output=True, timeout=120, check=True)
     with pytest.raises(ValueError, match="not that of a conversion"):
-        margin.common_mode_figures(op)
+        margin.loop_figures(tmp_path)
 
 
 def test_margin_without_its_files_fails(tmp_path, capsys):
@@ -112,10 +147,10 @@ def test_garbled_table_fails(tmp_path):
         tables.read_wrdata(path)
 
 
-def test_missing_state_fails():
-    ac = {"frequency": [1e4], "tv_diff": [1j], "ti_diff": [1j]}
-    with pytest.raises(ValueError, match="missing"):
-        margin.loop_figures(ac)
+def test_missing_state_fails(tmp_path):
+    write(tmp_path / "loop_diff.txt", " frequency tv_diff tv_diff ti_diff ti_diff\n 1e4 1 0 1 0\n")
+    with pytest.raises(ValueError, match="missing cm_diff_mv"):
+        margin.loop_figures(tmp_path)
 
 
 # START-UP

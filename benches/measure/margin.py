@@ -63,46 +63,42 @@ def worst(values):
     return chosen
 
 
-def loop_figures(ac):
-    need(ac, ["frequency"] + [f"t{kind}_{state}" for state in STATES for kind in "vi"], "loop_ac.txt")
-    frequency = [value.real if isinstance(value, complex) else value for value in ac["frequency"]]
+def state_figures(state, columns, path):
+    """Margin, crossover, low-frequency gain and output common mode of one loop state."""
+    need(columns, ["frequency", f"tv_{state}", f"ti_{state}", f"cm_{state}_mv"], path)
+    frequency = [value.real if isinstance(value, complex) else value for value in columns["frequency"]]
+    loop = [combine(tv, ti) for tv, ti in zip(columns[f"tv_{state}"], columns[f"ti_{state}"])]
+    try:
+        pm, crossing, low_gain = margin(frequency, loop)
+    except ValueError as error:
+        raise ValueError(f"{state}: {error}") from None
+    return {STATES[state]: pm, f"f_{state}_hz": crossing, f"lf_{state}_db": low_gain,
+            f"cm_{state}_mv": columns[f"cm_{state}_mv"][0]}
+
+
+def loop_figures(folder):
+    """Figures of the four states from loop_STATE.txt in the folder."""
     figures = {}
-    for state, name in STATES.items():
-        loop = [combine(tv, ti) for tv, ti in zip(ac[f"tv_{state}"], ac[f"ti_{state}"])]
-        try:
-            figures[name], figures[f"f_{state}_hz"], figures[f"lf_{state}_db"] = margin(frequency, loop)
-        except ValueError as error:
-            raise ValueError(f"{state}: {error}") from None
+    for state in STATES:
+        path = Path(folder) / f"loop_{state}.txt"
+        columns = read_wrdata(path)
+        figures.update(state_figures(state, columns, path))
+        if state in ("diff", "reset"):
+            need(columns, [f"a_{state}"], path)
+            name = "dc_gain_charge_db" if state == "diff" else "dc_gain_db"
+            figures[name] = 20 * math.log10(abs(columns[f"a_{state}"][0]))
     figures["pm_deg"] = min(figures[name] for name in STATES.values())
-    return figures
-
-
-def common_mode_figures(op):
-    names = [f"cm_{state}_mv" for state in STATES]
-    need(op, names, "loop_op.txt")
-    figures = {name: op[name][0] for name in names}
-    figures["cm_error_mv"] = worst(figures.values())
+    figures["cm_error_mv"] = worst(figures[f"cm_{state}_mv"] for state in STATES)
     if abs(figures["cm_error_mv"]) > CM_LIMIT_MV:
         raise ValueError(f"output common mode {figures['cm_error_mv']:.2f} mV from vcm, "
                          "the operating point is not that of a conversion")
     return figures
 
 
-def gain_figures(gain):
-    """Open-loop gain of the OTA at the lowest frequency, integrating and in reset."""
-    need(gain, ["a_diff", "a_reset"], "loop_gain.txt")
-    return {
-        "dc_gain_charge_db": 20 * math.log10(abs(gain["a_diff"][0])),
-        "dc_gain_db": 20 * math.log10(abs(gain["a_reset"][0])),
-    }
-
-
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"])
     try:
-        figures = common_mode_figures(read_wrdata(folder / "loop_op.txt"))
-        figures.update(loop_figures(read_wrdata(folder / "loop_ac.txt")))
-        figures.update(gain_figures(read_wrdata(folder / "loop_gain.txt")))
+        figures = loop_figures(folder)
     except (OSError, ValueError) as error:
         print(f"error: {error}")
         return 1
