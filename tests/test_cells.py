@@ -5,7 +5,7 @@ import pytest
 PORTS = {
     "bias": "vdd vss pd vbn vbp vcn vcp vcm",
     "mirror": "vdd vss pd iref i1p i1n i2p i2n",
-    "steering": "vdd vddd vss pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen",
+    "steering": "vdd vddd vss pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated",
     "integrator": "vdd vss pd vbn vbp vcn vcp vcm sump sumn outp outn capp capn cmo cmi reset phi1 phi2",
     "comparator": "vdd vss pd vbn inp inn out",
     "interpolator": "vdd vss vddd iref hit hit_seen cmp pd arm run reset phi1 phi2",

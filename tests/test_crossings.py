@@ -276,7 +276,8 @@ def test_crossings_are_the_ones_ci_leaves_out():
     for part in ("library", "cell", "spice"):
         assert config.get(part) == ci_config.get(part), part
     for bench in config["bench"]:
-        assert (crossings.ROOT / bench["deck"]).is_file(), bench["name"]
+        source = bench["deck"] if "deck" in bench else bench["command"].split()[-1]
+        assert (crossings.ROOT / source).is_file(), bench["name"]
 
 
 def test_crossing_bounds_take_rows_of_every_corner():
