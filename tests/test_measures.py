@@ -198,9 +198,11 @@ def test_late_ramp_reads_from_the_end_of_the_ramp():
     assert figures["settle_ramp_ns"] == pytest.approx(300, abs=2 * STEP * 1e9)
 
 
-def test_reference_that_never_starts_fails():
-    with pytest.raises(ValueError, match="did not start"):
-        settle.start_figures(start_table(30e-6, 1.2e-6, 20e-6))
+def test_reference_that_never_starts_reads_the_rest_of_the_run():
+    figures = settle.start_figures(start_table(30e-6, 1.2e-6, 20e-6))
+    assert figures["dead_release"] == 1 and "dead_step" not in figures
+    assert figures["settle_release_ns"] == pytest.approx(25000, abs=2 * STEP * 1e9)
+    assert figures["settle_ns"] == figures["settle_release_ns"]
 
 
 def test_startup_without_its_file_fails(tmp_path, capsys):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 BAND = 0.01              # settled within 1% of the final value
-ALIVE_A = 1e-6           # a sense unit below this at the end means the reference never started
+ALIVE_A = 1e-6           # a sense unit below this at the end of the run means the reference never started
 SUPPLY_FINAL = 1e-5      # the supply has reached its final value within 10 uV
 
 STARTS = {
@@ -63,12 +63,14 @@ def start_figures(columns):
         missing = [name for name in [control_name, *names] if name not in columns]
         if missing:
             raise ValueError(f"missing columns: {' '.join(missing)}")
-        for name in names[:2]:
-            if columns[name][-1] < ALIVE_A:
-                raise ValueError(f"{start}: bias reference did not start ({name} = {columns[name][-1]:.3g} A)")
         event = event_time(start, time, columns[control_name])
+        if any(columns[name][-1] < ALIVE_A for name in names[:2]):
+            # A reference that never starts has not settled by the end of the run.
+            figures[f"settle_{start}_ns"] = (time[-1] - event) * 1e9
+            figures[f"dead_{start}"] = 1
+            continue
         figures[f"settle_{start}_ns"] = max(settle_time(time, columns[name], event) for name in names) * 1e9
-    figures["settle_ns"] = max(figures.values())
+    figures["settle_ns"] = max(figures[f"settle_{start}_ns"] for start in STARTS)
     return figures
 
 
