@@ -116,7 +116,7 @@ C {lab_pin.sym} 440 840 0 1 {name=l_M17_B sig_type=std_logic lab=vss}
 T {pull-down in pd} 460 876 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 980 0 0 {name=M18 l=3u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 1 {name=l_M18_D sig_type=std_logic lab=nline_mid}
-C {lab_pin.sym} 400 980 0 0 {name=l_M18_G sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 400 980 0 0 {name=l_M18_G sig_type=std_logic lab=pgate_filtered}
 C {lab_pin.sym} 440 950 0 1 {name=l_M18_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 980 0 1 {name=l_M18_B sig_type=std_logic lab=vdd}
 T {16 units, 5 uA} 460 1016 0 0 0.2 0.2 {}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 860 560 0 1 {name=l_M24_B sig_type=std_logic lab=vss}
 T {pull-down in pd} 880 596 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 700 0 0 {name=M25 l=7u w=80u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 670 0 1 {name=l_M25_D sig_type=std_logic lab=i1n_mid}
-C {lab_pin.sym} 820 700 0 0 {name=l_M25_G sig_type=std_logic lab=ngate_out}
+C {lab_pin.sym} 820 700 0 0 {name=l_M25_G sig_type=std_logic lab=ngate_filtered}
 C {lab_pin.sym} 860 730 0 1 {name=l_M25_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 700 0 1 {name=l_M25_B sig_type=std_logic lab=vss}
 T {64 unit fingers, 20 uA} 880 736 0 0 0.2 0.2 {}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 860 840 0 1 {name=l_M26_B sig_type=std_logic lab=vss}
 T {64 cascode fingers} 880 876 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 980 0 0 {name=M27 l=7u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 950 0 1 {name=l_M27_D sig_type=std_logic lab=i2n_mid}
-C {lab_pin.sym} 820 980 0 0 {name=l_M27_G sig_type=std_logic lab=ngate_out}
+C {lab_pin.sym} 820 980 0 0 {name=l_M27_G sig_type=std_logic lab=ngate_filtered}
 C {lab_pin.sym} 860 1010 0 1 {name=l_M27_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 980 0 1 {name=l_M27_B sig_type=std_logic lab=vss}
 T {one unit, 2% sigma} 880 1016 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 860 1120 0 1 {name=l_M28_B sig_type=std_logic lab=vss}
 T {one cascode finger} 880 1156 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1260 0 0 {name=M29 l=3u w=96u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1290 0 1 {name=l_M29_D sig_type=std_logic lab=i1p_mid}
-C {lab_pin.sym} 820 1260 0 0 {name=l_M29_G sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 1260 0 0 {name=l_M29_G sig_type=std_logic lab=pgate_filtered}
 C {lab_pin.sym} 860 1230 0 1 {name=l_M29_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1260 0 1 {name=l_M29_B sig_type=std_logic lab=vdd}
 T {64 unit fingers, 20 uA} 880 1296 0 0 0.2 0.2 {}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1280 0 0 1 {name=l_M30_B sig_type=std_logic lab=vdd}
 T {64 cascode fingers} 1300 36 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 140 0 0 {name=M31 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 1 {name=l_M31_D sig_type=std_logic lab=i2p_mid}
-C {lab_pin.sym} 1240 140 0 0 {name=l_M31_G sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1240 140 0 0 {name=l_M31_G sig_type=std_logic lab=pgate_filtered}
 C {lab_pin.sym} 1280 110 0 1 {name=l_M31_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 140 0 1 {name=l_M31_B sig_type=std_logic lab=vdd}
 T {one unit, 1.4% sigma} 1300 176 0 0 0.2 0.2 {}
@@ -218,3 +218,75 @@ T {PMOS CASCODE BIAS} 400 -60 0 0 0.3 0.3 {layer=4}
 T {NMOS OUTPUT LINE FROM A PMOS COPY} 400 920 0 0 0.3 0.3 {layer=4}
 T {I1 AND I2 SINKS} 820 640 0 0 0.3 0.3 {layer=4}
 T {I1 AND I2 SOURCES} 820 1200 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/rhigh.sym} 1260 420 0 0 {name=R1 w=0.5u l=1000u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 390 0 0 {name=l_R1_P sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1260 450 0 0 {name=l_R1_M sig_type=std_logic lab=pgate_filtered}
+T {3 MOhm, 9 us with the unit gates} 1300 456 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 560 0 0 {name=R2 w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 530 0 0 {name=l_R2_P sig_type=std_logic lab=ngate_out}
+C {lab_pin.sym} 1260 590 0 0 {name=l_R2_M sig_type=std_logic lab=ngate_filtered}
+T {1 MOhm, 5 us with the sink gates} 1300 596 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 700 0 0 {name=M34 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 730 0 1 {name=l_M34_D sig_type=std_logic lab=pgate_filtered}
+C {lab_pin.sym} 1240 700 0 0 {name=l_M34_G sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1280 670 0 1 {name=l_M34_S sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1280 700 0 1 {name=l_M34_B sig_type=std_logic lab=vdd}
+T {bypass, long L for a low VT} 1300 736 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 840 0 0 {name=M35 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 810 0 1 {name=l_M35_D sig_type=std_logic lab=pgate_filtered}
+C {lab_pin.sym} 1240 840 0 0 {name=l_M35_G sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1280 870 0 1 {name=l_M35_S sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1280 840 0 1 {name=l_M35_B sig_type=std_logic lab=vss}
+T {bypass, long L for a low VT} 1300 876 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 980 0 0 {name=M36 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 950 0 1 {name=l_M36_D sig_type=std_logic lab=ngate_filtered}
+C {lab_pin.sym} 1240 980 0 0 {name=l_M36_G sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1280 1010 0 1 {name=l_M36_S sig_type=std_logic lab=ngate_out}
+C {lab_pin.sym} 1280 980 0 1 {name=l_M36_B sig_type=std_logic lab=vss}
+T {bypass of the sink line} 1300 1016 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 30 0 1 {name=l_M37_D sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1660 0 0 0 {name=l_M37_G sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1700 -30 0 1 {name=l_M37_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 0 0 1 {name=l_M37_B sig_type=std_logic lab=vdd}
+T {precharge in pd} 1720 36 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 140 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 110 0 1 {name=l_M38_D sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1660 140 0 0 {name=l_M38_G sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1700 170 0 1 {name=l_M38_S sig_type=std_logic lab=timer_low}
+C {lab_pin.sym} 1700 140 0 1 {name=l_M38_B sig_type=std_logic lab=vss}
+T {pd series switch} 1720 176 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 280 0 0 {name=M39 l=7u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 250 0 1 {name=l_M39_D sig_type=std_logic lab=timer_low}
+C {lab_pin.sym} 1660 280 0 0 {name=l_M39_G sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1700 310 0 1 {name=l_M39_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 280 0 1 {name=l_M39_B sig_type=std_logic lab=vss}
+T {one unit, 0.31 uA} 1720 316 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=C1 model=cap_cmim w=15.7u l=15.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 390 0 0 {name=l_C1_c0 sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1680 450 0 0 {name=l_C1_c1 sig_type=std_logic lab=vss}
+T {0.37 pF, opens the bypass 0.7 us after pd falls} 1720 456 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 560 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 590 0 1 {name=l_M40_D sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1660 560 0 0 {name=l_M40_G sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1700 530 0 1 {name=l_M40_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 560 0 1 {name=l_M40_B sig_type=std_logic lab=vdd}
+T {long L, slow input} 1720 596 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 700 0 0 {name=M41 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 670 0 1 {name=l_M41_D sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1660 700 0 0 {name=l_M41_G sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1700 730 0 1 {name=l_M41_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 700 0 1 {name=l_M41_B sig_type=std_logic lab=vss}
+T {long L, slow input} 1720 736 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 840 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 1 {name=l_M42_D sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1660 840 0 0 {name=l_M42_G sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1700 810 0 1 {name=l_M42_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 840 0 1 {name=l_M42_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 980 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 950 0 1 {name=l_M43_D sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1660 980 0 0 {name=l_M43_G sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1700 1010 0 1 {name=l_M43_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 980 0 1 {name=l_M43_B sig_type=std_logic lab=vss}
+T {GATE-LINE FILTERS AND BYPASS} 1240 360 0 0 0.3 0.3 {layer=4}
+T {WAKE TIMER} 1660 -60 0 0 0.3 0.3 {layer=4}

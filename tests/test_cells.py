@@ -10,7 +10,7 @@ PORTS = {
     "comparator": "vdd vss pd vbn inp inn out",
     "interpolator": "vdd vss vddd iref hit hit_seen cmp pd arm run reset phi1 phi2",
 }
-KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic", "rppd"}
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic", "rppd", "rhigh"}
 
 
 def subcircuits(text):

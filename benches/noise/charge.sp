@@ -57,5 +57,15 @@ noise v(xch.xmirror.ngate_out) vnoise_ref dec 40 1 10G 1
 setplot previous
 write line_ngate_out.raw
 destroy all
+reset
+noise v(xch.xmirror.pgate_filtered) vnoise_ref dec 40 1 10G 1
+setplot previous
+write line_pgate_filtered.raw
+destroy all
+reset
+noise v(xch.xmirror.ngate_filtered) vnoise_ref dec 40 1 10G 1
+setplot previous
+write line_ngate_filtered.raw
+destroy all
 .endc
 .end
