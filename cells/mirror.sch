@@ -262,10 +262,10 @@ C {lab_pin.sym} 1660 280 0 0 {name=l_M39_G sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1700 310 0 1 {name=l_M39_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 280 0 1 {name=l_M39_B sig_type=std_logic lab=vss}
 T {one unit, 0.31 uA} 1720 316 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=C1 model=cap_cmim w=15.7u l=15.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=C1 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 390 0 0 {name=l_C1_c0 sig_type=std_logic lab=wake_timer}
 C {lab_pin.sym} 1680 450 0 0 {name=l_C1_c1 sig_type=std_logic lab=vss}
-T {0.37 pF, opens the bypass 0.7 us after pd falls} 1720 456 0 0 0.2 0.2 {}
+T {0.33 pF, opens the bypass 0.6 us after pd falls} 1720 456 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 560 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 590 0 1 {name=l_M40_D sig_type=std_logic lab=bypass_b}
 C {lab_pin.sym} 1660 560 0 0 {name=l_M40_G sig_type=std_logic lab=wake_timer}

@@ -17,8 +17,6 @@ rnoise_ref noise_ref 0 1k
 * I2 flows into the dump here, at the drain voltage that the summing node gives it in the rundown.
 xch vdd vddd channel charge=1
 
-.option rshunt=1e10
-
 .control
 op
 let i1_sum_ua = v(xch.sense_i1)
@@ -27,6 +25,14 @@ let factor = i1_sum_ua/i2_sum_ua
 echo "i1_sum_ua = $&i1_sum_ua"
 echo "i2_sum_ua = $&i2_sum_ua"
 echo "factor = $&factor"
+
+* The filter resistors carry the gate leakage of the units, which offsets the filtered lines.
+let source_sink_pct = 100*(i(v.xch.vmeter_i1p) - i(v.xch.vmeter_i1n))/i(v.xch.vmeter_i1p)
+let pgate_offset_uv = 1e6*(v(xch.xmirror.pgate_filtered) - v(xch.xmirror.pgate))
+let ngate_offset_uv = 1e6*(v(xch.xmirror.ngate_filtered) - v(xch.xmirror.ngate_out))
+echo "source_sink_pct = $&source_sink_pct"
+echo "pgate_offset_uv = $&pgate_offset_uv"
+echo "ngate_offset_uv = $&ngate_offset_uv"
 set filetype=ascii
 
 * SOURCE CURRENTS
