@@ -252,70 +252,52 @@ C {lab_pin.sym} 1700 0 0 1 {name=l_M37_B sig_type=std_logic lab=vdd}
 T {one PMOS unit, diode} 1720 36 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 140 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 110 0 1 {name=l_M38_D sig_type=std_logic lab=timer_gate}
-C {lab_pin.sym} 1660 140 0 0 {name=l_M38_G sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 1700 170 0 1 {name=l_M38_S sig_type=std_logic lab=timer_enable}
+C {lab_pin.sym} 1660 140 0 0 {name=l_M38_G sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1700 170 0 1 {name=l_M38_S sig_type=std_logic lab=timer_low}
 C {lab_pin.sym} 1700 140 0 1 {name=l_M38_B sig_type=std_logic lab=vss}
-T {off once the timer has run} 1720 176 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 280 0 0 {name=M39 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 250 0 1 {name=l_M39_D sig_type=std_logic lab=timer_enable}
-C {lab_pin.sym} 1660 280 0 0 {name=l_M39_G sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1700 310 0 1 {name=l_M39_S sig_type=std_logic lab=timer_low}
+T {pd series switch} 1720 176 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 280 0 0 {name=M39 l=7u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 250 0 1 {name=l_M39_D sig_type=std_logic lab=timer_low}
+C {lab_pin.sym} 1660 280 0 0 {name=l_M39_G sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1700 310 0 1 {name=l_M39_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 280 0 1 {name=l_M39_B sig_type=std_logic lab=vss}
-T {pd series switch} 1720 316 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 420 0 0 {name=M40 l=7u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 390 0 1 {name=l_M40_D sig_type=std_logic lab=timer_low}
-C {lab_pin.sym} 1660 420 0 0 {name=l_M40_G sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1700 450 0 1 {name=l_M40_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 420 0 1 {name=l_M40_B sig_type=std_logic lab=vss}
-T {one unit, 0.31 uA} 1720 456 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 560 0 0 {name=M41 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 590 0 1 {name=l_M41_D sig_type=std_logic lab=wake_timer}
-C {lab_pin.sym} 1660 560 0 0 {name=l_M41_G sig_type=std_logic lab=timer_gate}
-C {lab_pin.sym} 1700 530 0 1 {name=l_M41_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 560 0 1 {name=l_M41_B sig_type=std_logic lab=vdd}
-T {copy, charges C1} 1720 596 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 700 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 730 0 1 {name=l_M42_D sig_type=std_logic lab=timer_gate}
-C {lab_pin.sym} 1660 700 0 0 {name=l_M42_G sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 1700 670 0 1 {name=l_M42_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 700 0 1 {name=l_M42_B sig_type=std_logic lab=vdd}
-T {turns the copy off} 1720 736 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 840 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 870 0 1 {name=l_M43_D sig_type=std_logic lab=wake_timer}
-C {lab_pin.sym} 1660 840 0 0 {name=l_M43_G sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 1700 810 0 1 {name=l_M43_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 840 0 1 {name=l_M43_B sig_type=std_logic lab=vdd}
-T {latches the timer high} 1720 876 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 980 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 950 0 1 {name=l_M44_D sig_type=std_logic lab=wake_timer}
-C {lab_pin.sym} 1660 980 0 0 {name=l_M44_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1700 1010 0 1 {name=l_M44_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 980 0 1 {name=l_M44_B sig_type=std_logic lab=vss}
-T {holds the timer low in pd} 1720 1016 0 0 0.2 0.2 {}
+T {one unit, 0.31 uA, alive in pd} 1720 316 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 420 0 0 {name=M40 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 450 0 1 {name=l_M40_D sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1660 420 0 0 {name=l_M40_G sig_type=std_logic lab=timer_gate}
+C {lab_pin.sym} 1700 390 0 1 {name=l_M40_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 420 0 1 {name=l_M40_B sig_type=std_logic lab=vdd}
+T {copy, charges C1 up to vdd} 1720 456 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 560 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 530 0 1 {name=l_M41_D sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 1660 560 0 0 {name=l_M41_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1700 590 0 1 {name=l_M41_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 560 0 1 {name=l_M41_B sig_type=std_logic lab=vss}
+T {holds the timer low in pd} 1720 596 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=18.5u l=18.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l_C1_c0 sig_type=std_logic lab=wake_timer}
 C {lab_pin.sym} 2100 30 0 0 {name=l_C1_c1 sig_type=std_logic lab=vss}
 T {0.52 pF, opens the bypass about 0.75 us after pd falls} 2140 36 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 140 0 0 {name=M45 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 1 {name=l_M45_D sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2080 140 0 0 {name=l_M45_G sig_type=std_logic lab=wake_timer}
-C {lab_pin.sym} 2120 110 0 1 {name=l_M45_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 140 0 1 {name=l_M45_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 140 0 0 {name=M42 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=l_M42_D sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2080 140 0 0 {name=l_M42_G sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 2120 110 0 1 {name=l_M42_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 140 0 1 {name=l_M42_B sig_type=std_logic lab=vdd}
 T {long L, slow input, threshold near vdd/2} 2140 176 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 280 0 0 {name=M46 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 250 0 1 {name=l_M46_D sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2080 280 0 0 {name=l_M46_G sig_type=std_logic lab=wake_timer}
-C {lab_pin.sym} 2120 310 0 1 {name=l_M46_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 280 0 1 {name=l_M46_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 280 0 0 {name=M43 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 250 0 1 {name=l_M43_D sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2080 280 0 0 {name=l_M43_G sig_type=std_logic lab=wake_timer}
+C {lab_pin.sym} 2120 310 0 1 {name=l_M43_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 280 0 1 {name=l_M43_B sig_type=std_logic lab=vss}
 T {long L, slow input} 2140 316 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 1 {name=l_M47_D sig_type=std_logic lab=bypass_b}
-C {lab_pin.sym} 2080 420 0 0 {name=l_M47_G sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2120 390 0 1 {name=l_M47_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 420 0 1 {name=l_M47_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 560 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 530 0 1 {name=l_M48_D sig_type=std_logic lab=bypass_b}
-C {lab_pin.sym} 2080 560 0 0 {name=l_M48_G sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2120 590 0 1 {name=l_M48_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 560 0 1 {name=l_M48_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 450 0 1 {name=l_M44_D sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 2080 420 0 0 {name=l_M44_G sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2120 390 0 1 {name=l_M44_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 420 0 1 {name=l_M44_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 560 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 530 0 1 {name=l_M45_D sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 2080 560 0 0 {name=l_M45_G sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2120 590 0 1 {name=l_M45_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 560 0 1 {name=l_M45_B sig_type=std_logic lab=vss}
 T {WAKE TIMER} 1660 -60 0 0 0.3 0.3 {layer=4}
