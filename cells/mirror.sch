@@ -274,22 +274,21 @@ C {lab_pin.sym} 1660 560 0 0 {name=l_M41_G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1700 590 0 1 {name=l_M41_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 560 0 1 {name=l_M41_B sig_type=std_logic lab=vss}
 T {holds the timer low in pd} 1720 596 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=18.5u l=18.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=17.1u l=17.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l_C1_c0 sig_type=std_logic lab=wake_timer}
 C {lab_pin.sym} 2100 30 0 0 {name=l_C1_c1 sig_type=std_logic lab=vss}
-T {0.52 pF, opens the bypass about 0.75 us after pd falls} 2140 36 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 140 0 0 {name=M42 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.44 pF, opens the bypass about 0.7 us after pd falls} 2140 36 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 140 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l_M42_D sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 2080 140 0 0 {name=l_M42_G sig_type=std_logic lab=wake_timer}
 C {lab_pin.sym} 2120 110 0 1 {name=l_M42_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 140 0 1 {name=l_M42_B sig_type=std_logic lab=vdd}
-T {long L, slow input, threshold near vdd/2} 2140 176 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 280 0 0 {name=M43 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum L, so the operating point converges} 2140 176 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 280 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 250 0 1 {name=l_M43_D sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 2080 280 0 0 {name=l_M43_G sig_type=std_logic lab=wake_timer}
 C {lab_pin.sym} 2120 310 0 1 {name=l_M43_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 280 0 1 {name=l_M43_B sig_type=std_logic lab=vss}
-T {long L, slow input} 2140 316 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l_M44_D sig_type=std_logic lab=bypass_b}
 C {lab_pin.sym} 2080 420 0 0 {name=l_M44_G sig_type=std_logic lab=bypass}
