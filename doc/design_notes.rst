@@ -106,6 +106,22 @@ Comparator
 * **Threshold too deep.** A 1.5 width ratio in the input pair gave -24 to -30 mV in moderate
   inversion. A ratio of 1.25 gives -13 to -21 mV over the corners.
 
+Crossings
+---------
+
+* **Stretch factor 1% low at slow_hot** (ss, 1.08 V, 85 C, passives wcs; ``doc/crossings.rst``).
+  vcm rises to 0.60 V there, against 0.54 V at slow_cold. During a charge the summing node sits
+  about 55 mV above vcm, and about 80 mV more drops across the I1p steering switch at 20 uA, so
+  the I1p cascode has only about 54 mV from source to drain and leaves saturation. The PMOS
+  ratio falls to 63.1 while the NMOS ratio stays at 63.8. A twice wider I1p switch pair gained
+  only 0.2 (63.35 to 63.56 with the integrator extracted,
+  ``signoff sim sweeps/crossings.toml stretch --corner slow_hot --samples 0``) and was not kept.
+  The conversion bench at the same crossing met every row (time errors 4.4 and -0.1 ps, bin
+  97.8 ps, from a copy of ``sweeps/crossings.toml`` with the conversion bench added, integrator
+  extracted, on the design before the mirror's gate-line filter), because two-point calibration
+  takes out a gain error. The I1p stack needs a cascode bias that follows vcm, or a vcm with less
+  temperature drift. The case stands in ``signoff/pending``.
+
 Integrator layout
 -----------------
 
