@@ -50,6 +50,12 @@ vleak_n feed_n sumn 0
 lcm cmo cm_settled {path}
 bcm cm_settled 0 v = (v(outp)+v(outn))/2 - v(vcm) + v(xint.cmref)
 
+* HIT LATCH
+* An edge-set latch has two DC solutions. A weak pull to the state's level makes the operating
+* point pick the right one, and carries no current once the latch sits there.
+rlatch xsteer.latch latch_hold 100k
+vlatch latch_hold 0 {charge*vddd}
+
 * DC PROBES FOR THE AC ANALYSIS
 * Each probe's small-signal value is the DC value of its expression, because it multiplies that
 * expression by a source of zero DC and unit AC.
