@@ -99,7 +99,11 @@ class Run:
         return self.folder.parent / f"{self.folder.name}.out"
 
     def log(self, label):
-        return self.folder / "spec" / self.bench / re.sub(r"[^\w.+-]", "_", label) / "run.log"
+        """run.log of a deck, or command.log of a command bench; run.log when there is neither."""
+        folder = self.folder / "spec" / self.bench / re.sub(r"[^\w.+-]", "_", label)
+        if not (folder / "run.log").exists() and (folder / "command.log").exists():
+            return folder / "command.log"
+        return folder / "run.log"
 
     def summary(self, label):
         """signoff sim's line for one point, without its label."""

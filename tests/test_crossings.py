@@ -306,3 +306,13 @@ def test_each_mode_keeps_the_other_section(tmp_path):
 def test_jobs_are_capped():
     with pytest.raises(SystemExit):
         crossings.main(["crossings", "--jobs", str(crossings.MOST_JOBS + 1), "--no-run"])
+
+
+def test_command_bench_is_read_from_its_command_log(tmp_path):
+    run = crossings.Run("stability", "slow_hot", ["signoff"], tmp_path / "stability" / "slow_hot")
+    folder = run.log("slow_hot").parent
+    folder.mkdir(parents=True)
+    assert run.log("slow_hot").name == "run.log"
+    (folder / "command.log").write_text("pm_diff_deg = 72.9\npm_deg = 68.0\n")
+    assert run.log("slow_hot").name == "command.log"
+    assert crossings.read_point(run, "slow_hot", False).values == {"pm_diff_deg": 72.9, "pm_deg": 68.0}

@@ -54,48 +54,38 @@ hit time is that edge less the calibrated interval of the code.
 
 ## Results
 
-All figures come from the schematic netlists (the drawn integrator is not simulated yet), from one run of
-`signoff run signoff/interpolator.toml` at each CI corner: typ (tt, 1.2 V, 25 C), slow_cold
-(ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+The integrator is simulated as its extracted layout (capacitance only) in every bench. The other
+cells are schematics with estimated wire loads, and the controller is co-simulated RTL. Each
+figure comes from `signoff sim signoff/interpolator.toml BENCH --corner C` on the design of this
+commit, at typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot
+(ff, 1.32 V, 85 C, passives bcs), and `signoff run` in CI repeats every one of them.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
-| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 98.02 | 98.02 | 98.02 | 2.6 ps |
-| time_error_early (ps) | within 35 | -2.27 | -6.06 | 0.29 | 28.9 ps |
-| time_error_late (ps) | within 35 | -1.08 | -0.92 | 0.03 | 33.9 ps |
-| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.11% | 1.23% | 0.97% | 1.77 points |
-| pm_differential (deg) | at least 55 | 70.4 | 73.5 | 70.2 | 15.2 |
-| pm_differential_reset (deg) | at least 55 | 65.8 | 67.1 | 65.5 | 10.5 |
-| pm_common_mode (deg) | at least 55 | 88.8 | 87.4 | 90.0 | 32.4 |
-| pm_common_mode_refresh (deg) | at least 55 | 78.4 | 86.0 | 79.3 | 23.4 |
-| wake_code (LSB) | within 1 | 0 | 0 | 0 | 1 LSB |
-| bias_startup (ns) | at most 500 | 0 | 9 | 0 | 491 ns |
-| power (mW) | at most 1.5, typ only | 0.319 | (0.203) | (0.508) | 1.18 mW |
-| powerdown_current (uA) | at most 5 | 1.28 | 1.26 | 1.79 | 3.21 uA |
+ROWS
 
 The model rows (inl, model_agreement, and the stretch rows rms_16_phases and dnl) and the logic
-and flow rows have no bench yet and stand in `signoff/pending`.
+and flow rows have no bench yet and stand in `signoff/pending`. code_spread and idle_drift are
+rows of our own configuration.
 
-Other figures of the same run, all on the schematic:
+Other figures of the same runs:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Codes of the end phases, early and late (conversion) | 89, 132 | 88, 131 | 90, 133 |
-| Codes of the four hits in phase order (`make demo`, conversion at typ) | 89, 103, 118, 132 | | |
-| Reset residual after a conversion, differential (mV) | 0.003 | 0.003 | -0.001 |
-| Static power while armed (uW) | 319 | 203 | 508 |
-| Energy of the late conversion beyond idle (pJ) | -0.14 | -0.52 | -0.13 |
-| vcm at 700 ns after release, less its settled value (mV, wake) | -0.27 | -0.70 | -0.13 |
-| Wake hit less settled hit before quantisation (LSB, wake) | 0.003 | 0.054 | -0.020 |
-| Output common mode from vcm, worst loop state (mV, stability) | -0.32 | -0.72 | -2.29 |
-| Nominal stretch factor, from the summing-node currents (stretch, no mismatch) | 63.88 | 63.83 | 63.89 |
-| Power-down current: vdd, vddd, iref (uA) | 0.026, 0.002, 1.25 | 0.015, 0.000, 1.24 | 0.43, 0.09, 1.26 |
+OTHERS
 
 The conversion energy is negative because the CMFB phases stop during a conversion, so a
 conversion costs slightly less than the same time spent armed. Power is the armed power plus
-that difference at 50 kHz. The nominal stretch factor was taken with
-`signoff sim signoff/interpolator.toml stretch --corner C --samples 0` at each corner.
-A conversion takes about 0.95 us of dead time, which loses 4.6% of hits at a 50 kHz Poisson rate.
+that difference at 50 kHz. A conversion takes about 0.95 us of dead time, which loses 4.6% of
+hits at a 50 kHz Poisson rate.
+
+The integrator alone, on its bias cell and loaded by the comparator (`signoff run
+signoff/integrator.toml`, extracted layout), has a lowest loop margin (row phase_margin, at least
+55 degrees) of 64.6, 65.6 and 64.4 degrees at typ, slow_cold and fast_hot (worst margin 9.4 degrees).
+
+The single-conversion noise is an estimate from `.noise` (doc/noise.rst). The crossings of the
+supply, temperature and process ranges that CI does not run, and a fixed-seed mismatch record of
+the conversion, are in doc/crossings.rst.
 
 ## Layout
 
