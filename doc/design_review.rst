@@ -146,7 +146,14 @@ and they change the steering cell's ports, so they are listed here for the same 
        the charge that calibration cannot remove. It was missing from the noise budget.
      - serious
      - The single-conversion noise is estimated block by block from ``.noise`` (``doc/noise.rst``).
-     - ``doc/noise.rst``, and later the model's ``rms_16_phases``.
+       The first cut came to 17.5 ps rms, the gate lines alone 13 to 14 ps. The unit gates now sit
+       behind rhigh filters (3 MOhm on the PMOS line, 1 MOhm on the sinks' line, 5 to 9 us), so line
+       noise is common to the charge and the rundown, and a transmission gate bypasses each filter
+       in power-down and for about 0.75 us after pd falls, timed inside the mirror. The estimate is
+       now 11.2, 11.0 and 12.1 ps at typ, slow_cold and fast_hot, still over the 9 ps budget: the
+       units' own noise (9.5 ps) is the largest part.
+     - ``doc/noise.rst``; ``wake_code`` for the bypass; the model's ``rms_16_phases`` later. The
+       estimate over budget stands in ``signoff/pending`` (``noise_budget``).
    * - DR-17
      - The measures that the project wrote (double-injection margins, worst-of selections, the
        settle time, the code check) had no test with a known answer.
@@ -165,7 +172,8 @@ and they change the steering cell's ports, so they are listed here for the same 
      - Each cell is drawn with signal flow from left to right, supplies at top and bottom,
        wires for local nets and labels for bias lines, control lines and ports. The netlists
        before and after were compared as sorted device lines without instance names, and were
-       equal for every cell.
+       equal for every cell. The steering cell's phase hold and leakage twins (DR-24, DR-25) were
+       drawn into it after the redraw.
      - The comparison (``awk '/^[Xx]/{ $1=""; print }' build/netlist/CELL.spice | sort``, then
        ``diff``), and every bench, which runs on the same netlists.
    * - DR-19
