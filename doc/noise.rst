@@ -1,0 +1,272 @@
+Noise of a single conversion
+============================
+
+The transient benches of the channel are silent, because ngspice's devices make no noise in a
+transient. The noise that a real single conversion sees is therefore an estimate from ``.noise``,
+taken block by block with the whole channel at the operating point of each phase, and every figure
+in this note is such an estimate on the schematic. Each source is referred to hit time at the
+longest charge, t_int = 12.5 ns, and the sources are summed in quadrature.
+
+How the estimate is made
+------------------------
+
+Three decks in ``benches/noise/`` hold the whole channel (bias, mirror, steering, integrator,
+comparator, the bench's bias DAC and the wire loads) in one state each, through
+``benches/noise/channel.inc``:
+
+* ``decision.sp`` is the rundown just before the comparator fires. Run is high, I2 flows into the
+  summing nodes, and the outputs sit 10 mV apart, a few millivolts short of the threshold, so the
+  comparator output is still high. The output of ``.noise`` is the preamplifier output (a1, a2),
+  so the preamplifier band-limits the OTA noise as it does in a conversion.
+* ``charge.sp`` is the charge, with I1 flowing into the summing nodes. Noiseless current-controlled
+  sources give the sums I1p + I1n and I2p + I2n as outputs of ``.noise``, and further runs give the
+  voltage noise of each mirror gate line.
+* ``reset.sp`` is the reset state at the end of a conversion. The output is the differential
+  voltage across both Cf, which the release of reset freezes.
+
+As in the stability bench, the summing nodes and the CMFB node get DC paths through 1 GH
+inductors, which make no noise and are open at the frequencies of interest.
+
+``scripts/noise_split.py`` runs after each deck (the ``post`` of each bench in
+``sweeps/noise.toml``). It reads the spectra that the deck wrote, sums the devices of each block,
+and weights them by the time window that matters:
+
+* A voltage at the comparator input moves the crossing by V Cf / (I1p + I1n) of hit time, about
+  0.05 ps per uV. The comparator, OTA and bias figures are the preamplifier output noise of each
+  block divided by the preamplifier gain at 10 kHz.
+* A fractional error e of I1, averaged over the charge, moves the hit time by t_int e. The units'
+  own noise (units, cascodes and their steering switches) is averaged over the charge for I1 and
+  over the 800 ns rundown for I2.
+* Every other device moves I1 and I2 together: the mirror's gate lines and their bias, the bias
+  DAC through iref, and through the drain voltages the rest of the channel. Only the difference
+  between its mean over the charge and its mean over the rundown that follows counts, so a noise
+  much slower than the rundown cancels. The row keeps the name mirror gate lines, which made
+  most of it in the first cut.
+
+The current figures are integrated from 1 Hz. The voltage figures are integrated from 1 kHz,
+because below a few hundred hertz the DC paths resonate with Cf and the spectra are the bench's own.
+The comparator's figure grows by 5% from 100 kHz down to 1 kHz (208.2 against 218.4 uV at the
+preamplifier output at typ, ``python3 scripts/noise_split.py --dir RUN --low 1e5 voltage
+decision.raw comparator=xcmp`` on the comparator bench's run folder), so the flicker noise left
+out below 1 kHz is small. The comparator figure covers the preamplifier only. The gain stages
+after it are saturated at this operating point, and their noise, referred to the input, is divided
+by the preamplifier gain of about 4.5.
+
+``scripts/noise_budget.py`` reads the figures from the run logs, refers them to hit time and prints
+the table. Both scripts have tests in ``tests/`` with known answers.
+
+Results
+-------
+
+The table gives ps rms of hit time at t_int = 12.5 ns, on the schematic, with the gate-line filter
+described below. The last row is the first cut, before the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Comparator preamplifier
+     - 4
+     - 2.49
+     - 2.43
+     - 2.61
+   * - OTA (integrator cell)
+     - 4
+     - 2.21
+     - 2.05
+     - 4.27
+   * - Bias cell lines
+     - none
+     - 1.43
+     - 1.11
+     - 1.89
+   * - I1 and I2 units
+     - 5
+     - 9.53
+     - 9.45
+     - 9.68
+   * - Mirror gate lines
+     - 4
+     - 2.37
+     - 2.21
+     - 2.40
+   * - Reset kT/C
+     - 3
+     - 3.90
+     - 3.80
+     - 4.22
+   * - Total
+     - 9
+     - 11.17
+     - 10.95
+     - 12.08
+   * - Total of the first cut
+     - 9
+     - 17.48
+     - 17.72
+     - 17.54
+
+Each column comes from one command, which runs the five benches at that corner into
+``build/noise/CORNER`` and prints the column::
+
+    python3 scripts/noise_budget.py --corner CORNER --run
+
+Each bench can also be run alone, and then ``python3 scripts/noise_budget.py --corner CORNER``
+reads the logs that ``signoff sim`` left:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Command
+   * - comparator_uv, preamp_gain
+     - ``signoff sim sweeps/noise.toml comparator --corner CORNER``
+   * - ota_uv, bias_uv
+     - ``signoff sim sweeps/noise.toml ota --corner CORNER``
+   * - i1_own_ppm, i2_own_ppm, i1_sum_ua
+     - ``signoff sim sweeps/noise.toml sources --corner CORNER``
+   * - lines_ppm and the gate-line voltages
+     - ``signoff sim sweeps/noise.toml lines --corner CORNER``
+   * - ktc_uv, cf_pf
+     - ``signoff sim sweeps/noise.toml reset --corner CORNER``
+
+The first-cut totals were made by the same command at the commit that added the benches, before
+the mirror changed.
+
+Gate-line filter
+----------------
+
+In the first cut the unit gates sat directly on the diode lines. Their noise has a bandwidth of
+0.7 to 1.7 MHz (noise bandwidth above 10 kHz), far above 1/(800 ns), so the error that it leaves
+in I1 over a charge is frozen and the rundown does not average it. The lines came to 13.0 to
+14.1 ps, more than any other source. The bias DAC's own current noise is part of it, since it
+reaches every line through iref.
+
+The unit gates now sit behind filters. The PMOS units and the PMOS copy that feeds the sinks' line
+take their gate from pgate_filtered, behind 3 MOhm of rhigh. The sinks take theirs from
+ngate_filtered, behind 1 MOhm. With the units' own gate capacitance the time constants are about
+9 us and 5 us, so the line noise is slow enough to be common to the charge and the rundown. Line
+noise now contributes 2.2 to 2.4 ps, which the resistors' own noise and what the filters leave of
+the diode lines and the bias DAC share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lines bench)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - lines_charge_ppm, first cut
+     - 1182
+     - 1207
+     - 1132
+   * - lines_ppm, first cut
+     - 1094
+     - 1128
+     - 1041
+   * - lines_charge_ppm, filtered
+     - 701
+     - 694
+     - 681
+   * - lines_ppm, filtered
+     - 190
+     - 177
+     - 192
+   * - pgate_filtered_uv
+     - 85.0
+     - 77.2
+     - 95.0
+   * - ngate_filtered_uv
+     - 71.2
+     - 64.4
+     - 78.2
+
+The filtered lines would take tens of microseconds to wake, so each filter has a bypass
+(transistors of 1 um length, whose VT is lower than at minimum length) that is closed in
+power-down and for about 0.7 us after pd falls. The bypass is controlled inside the mirror, so the
+ports are unchanged. A wake timer copies one ngate unit (0.31 uA, alive through power-down) into a
+PMOS unit that charges 0.44 pF from pd release. When the timer crosses the threshold of an
+inverter the bypass opens, and the copy then takes the timer to vdd, where its current stops. The
+timer's reference branch keeps its 0.31 uA while the channel is awake. A cold start with pd low
+also begins with the timer low, so the bypass is closed until the lines have settled. The error
+that a line has when the bypass opens is common to I1 and I2, and it then relaxes with the filter
+time constant, which is slow against a conversion.
+
+The timer needed care with the operating point. A latch that pulled it to vdd made the wake
+bench's operating point fail at slow_cold, and a long-channel first inverter made the stability
+bench's fail there, so the timer has neither. The stability bench now runs each loop state in a
+deck of its own and holds the hit latch at its level, so its operating points converge without a
+guess for the timer.
+
+The filter resistors carry the gate leakage of the units, which offsets the filtered lines. The
+charge bench prints the offsets and the resulting mismatch between I1p and I1n:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sources or lines bench)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - pgate_offset_uv
+     - 654
+     - 404
+     - 1064
+   * - ngate_offset_uv
+     - -138
+     - -64
+     - -331
+   * - source_sink_pct
+     - 1.68
+     - 1.71
+     - 1.96
+
+The offset lowers I1p by about 1% at typ and 1.5% at fast_hot. It shifts I2p by the same fraction,
+so the ratio is unaffected, and the mismatch between sources and sinks stays under 2%.
+
+The units' gm/Id was left as it is. Lowering it cuts their own noise only with the square root of
+gm/Id, and at slow_cold the PMOS cascodes keep only about 30 mV of saturation margin (0.13 V
+across them against 0.10 V of saturation voltage, in a trial run of the charge deck that printed
+the devices' operating points), so the units cannot be given more VSD. A trial with the PMOS units at a quarter of their W/L (same area) helped
+at typ but not at slow_cold, where it left the units too close to triode, and it was not kept.
+
+What remains over budget
+------------------------
+
+* The I1 and I2 units (9.5 to 9.7 ps against 5 ps) are now the largest source. Their channel
+  noise over the charge and the rundown is set by I1, t_int and the units' gm/Id, and the single
+  I2 unit adds flicker noise that the 800 ns rundown does not average. Integrated from 1 kHz
+  instead of 1 Hz the row reads 9.02 ps at typ
+  (``python3 scripts/noise_split.py --dir build/noise/typ/sources/spec/sources/typ --low 1e3
+  sources`` with the arguments of the sources bench).
+* Reset kT/C is 3.8 to 4.2 ps against 3 ps. kT/C alone on 2 pF each side is 64 uV differential,
+  3.3 ps at typ, and the OTA's output noise through the closed reset switch adds to it.
+* The OTA is 4.27 ps at fast_hot against 4 ps.
+
+The total is 10.95 to 12.08 ps against the 9 ps budget at every corner. With the 12 ps of
+deterministic error that the plan allows, a single conversion leaves the 35 ps limit about once in
+35 at fast_hot and once in 50 at typ, against once in 190 at 9 ps. The model must carry these
+figures, so that the rms stretch row includes them.
+
+Rows after the change
+---------------------
+
+The rows that the mirror can move were rerun with the filter and the wake timer. Their figures, with
+the integrator extracted, are in the README's table of results, from the runs named there. Two
+observations from the schematic runs made while the filter was chosen:
+
+* At fast_hot the bypass opens shortly before 700 ns (a trial of the mirror alone, not kept as a
+  bench, put it at 680 ns), so the vcm figure at 700 ns catches the step that the opening leaves
+  in the balance of sources and sinks, -1.40 mV against the plan's 1 mV (-1.23 mV with the
+  integrator extracted, and -1.22 mV at slow_cold). The wake code and the crossing do not move.
+  A larger timer capacitor would move the opening past 700 ns at every corner.
+* In 9 of the 12 stretch samples at typ the operating point failed in gmin and source stepping (the
+  first cut failed the same way in the one sample that was tried), and ngspice fell back to its
+  transient operating point, which runs for 10 us. That is short against the 9 us filter, so those
+  samples ran with I1 3 to 8% low (35.6 to 37.5 uA against 38.5 to 38.9 uA in the others). I1 and
+  I2 share the filtered lines, so the ratio and the spread stand, but the stretch bench would be
+  closer to the channel if it started from power-down as the other channel benches do.
