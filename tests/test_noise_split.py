@@ -15,8 +15,14 @@ CURRENT = ["--charge-raw", "charge_i1.raw", "--rundown-raw", "charge_i2.raw",
 
 
 @pytest.fixture
-def cases(root):
-    return root / "tests/cases/noise_split"
+def cases(root, tmp_path):
+    """Spectra of known density, written by tests/cases/noise_split/make_cases.py for each test."""
+    sys.path.insert(0, str(root / "tests/cases/noise_split"))
+    import make_cases
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    make_cases.main(folder)
+    return folder
 
 
 def printed(capsys):

@@ -36,16 +36,18 @@ def pole(density, corner):
     return lambda f: density / math.sqrt(1 + (f / corner) ** 2)
 
 
-def main():
+def main(out=HERE):
+    out = Path(out)
+
     # White noise of known density: 1e-9 V/rtHz in block xa, 2e-9 in block xb
-    write_raw(HERE / "white.raw", {"onoise_n.xch.xa.xm1.nsg13_lv_nmos": white(1e-9),
+    write_raw(out / "white.raw", {"onoise_n.xch.xa.xm1.nsg13_lv_nmos": white(1e-9),
                                    "onoise_n.xch.xb.xm2.nsg13_lv_pmos": white(2e-9),
                                    "onoise_rnoise_ref": white(0.0)})
 
     # Currents at 1 V per uA: 40 uA and 0.625 uA, every noise white, the same fraction of
     # each current for the line device xm4
     for name, slow in (("white", False), ("slow", True)):
-        folder = HERE / name
+        folder = out / name
         folder.mkdir(exist_ok=True)
         line = pole(40e-9, 1e3) if slow else white(40e-9)
         write_raw(folder / "charge_i1.raw", {"onoise_n.xch.xmirror.xm25.nsg13_lv_nmos": white(1e-5),
