@@ -21,6 +21,21 @@ Mirror
   until the sources run.
 * **Sinks starved at slow_cold.** The NMOS-only power-down switch on the sink cascode line
   (0.66 V) had 0.42 V of gate drive, and I1n fell to 11.5 uA. It is a transmission gate now.
+* **Gate-line noise frozen over the charge.** The unit gate lines had 0.7 to 1.7 MHz of bandwidth,
+  and their noise (the bias DAC's among it) came to 13 to 14 ps of a single conversion
+  (``doc/noise.rst``, estimate from ``.noise``). The unit gates now sit behind rhigh filters with a
+  bypass that a wake timer inside the mirror holds closed for about 0.7 us after pd falls.
+* **MOS pseudo-resistors as filters.** The kit model was erratic above about 20 um of length at
+  0.15 to 0.3 um of width, and gate tunnelling of the on-devices offset the lines. The filters are
+  rhigh.
+* **Bypass too weak at slow_cold.** Minimum-length bypass switches at mid-rail with 1.08 V of drive
+  left the lines 3 to 4% off at the wake hit. They are 1 um long, where VT is lower, and the PMOS
+  is 1 um wide, because a 4 um one injected about 5 fC (a 2.4% step) as it opened.
+* **Wake timer and the operating point.** A timer that discharged a precharged capacitor left the
+  bypass open on a cold start. A cascode on iref in the timer broke an operating point, a latch
+  in it made the wake bench's fail at slow_cold, and a long-channel first inverter the stability
+  bench's. The timer now charges up from pd release through a copy of one ngate unit, with a
+  minimum-length inverter and no latch.
 * **I1n output resistance.** The sinks reach only about 3.7 MOhm, because the NMOS model keeps a
   high output conductance even at 7 um. The ratio is unaffected, since every sink shares one
   drain voltage at the virtual ground.
