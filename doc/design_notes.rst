@@ -80,8 +80,8 @@ Steering and stretch bench
 * **Idle drift close to the limit.** The idle bench read 53 and 29 pA of leakage into sump and
   sumn at fast_hot, and 30 ps of error after 50 us of idle. The large PMOS I1 switch sits on
   sump and the large NMOS one on sumn, so their junctions do not cancel. Two off devices now
-  give both nodes the same drain areas, and the error fell to 1.8 ps
-  (``signoff sim signoff/interpolator.toml idle --corner fast_hot``, schematic).
+  give both nodes the same drain areas, and the error fell to 1.1 ps
+  (``signoff sim signoff/interpolator.toml idle --corner fast_hot``, integrator extracted).
 
 * **Charge window too early.** A slope window that opened 3.5 ns after the hit caught the OTA's
   first 5 ns at slow_cold and read the factor 3.3% low. The window opens 6 ns after the hit.

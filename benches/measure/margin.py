@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tables import need, read_wrdata  # noqa: E402
+from tables import need, print_figures, read_wrdata  # noqa: E402
 
 STATES = {
     "diff": "pm_diff_deg",
@@ -102,8 +102,7 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"error: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    print_figures(figures)
     return 0
 
 

@@ -3,6 +3,9 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tables import print_figures  # noqa: E402
+
 BAND = 0.01              # settled within 1% of the final value
 ALIVE_A = 1e-6           # a sense unit below this at the end of the run means the reference never started
 SUPPLY_FINAL = 1e-5      # the supply has reached its final value within 10 uV
@@ -81,8 +84,7 @@ def main(argv):
     except (OSError, ValueError, KeyError, IndexError) as error:
         print(f"error: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures, 4)
     return 0
 
 

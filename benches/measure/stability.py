@@ -76,8 +76,7 @@ def main(argv):
     except (OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    margin.print_figures(figures)
     return 0
 
 

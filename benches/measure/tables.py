@@ -33,3 +33,9 @@ def need(columns, names, path):
     missing = [name for name in names if name not in columns]
     if missing:
         raise ValueError(f"{path}: missing {' '.join(missing)}")
+
+
+def print_figures(figures, digits=5):
+    """One 'name = value' line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
