@@ -53,7 +53,7 @@ bcm cm_settled 0 v = (v(outp)+v(outn))/2 - v(vcm) + v(xint.cmref)
 * HIT LATCH
 * An edge-set latch has two DC solutions. A weak pull to the state's level makes the operating
 * point pick the right one, and carries no current once the latch sits there.
-rlatch xsteer.latch latch_hold 100k
+rlatch xsteer.latch latch_hold 10k
 vlatch latch_hold 0 {charge*vddd}
 
 * DC PROBES FOR THE AC ANALYSIS
@@ -74,11 +74,11 @@ bprobe_latch probe_latch 0 v = v(hit_seen)*v(probe)
 + v(xbias.st)=0.000 v(xbias.stb)={vdd} v(xbias.vref)={vdd-0.351} v(xbias.xz)=0.511 v(xbias.yn)=0.263
 + v(xbias.yp)={vdd-0.277}
 .nodeset v(xmirror.feed_high)={vdd-0.500} v(xmirror.feed_low)=0.259 v(xmirror.i1n_mid)=0.252
-+ v(xmirror.i1p_mid)={vdd-0.270} v(xmirror.i2n_mid)=0.253 v(xmirror.i2p_mid)={vdd-0.270}
++ v(xmirror.i1p_mid)={vdd-0.193} v(xmirror.i2n_mid)=0.253 v(xmirror.i2p_mid)={vdd-0.193}
 + v(xmirror.ncasc)=0.508 v(xmirror.ngate)=0.293 v(xmirror.ngate_out)=0.292 v(xmirror.nline_high)=0.518
-+ v(xmirror.nline_mid)={vdd-0.271} v(xmirror.pbias_high)=0.520 v(xmirror.pbias_low)=0.253
-+ v(xmirror.pbias_mid)={vdd-0.271} v(xmirror.pbias_top)={vdd-0.668} v(xmirror.pcasc)={vdd-0.674}
-+ v(xmirror.pdb)={vdd} v(xmirror.pdiode_mid)={vdd-0.269} v(xmirror.pgate)={vdd-0.444}
++ v(xmirror.nline_mid)={vdd-0.194} v(xmirror.pbias_high)=0.520 v(xmirror.pbias_low)=0.253
++ v(xmirror.pbias_mid)={vdd-0.193} v(xmirror.pbias_top)={vdd-0.575} v(xmirror.pcasc)={vdd-0.584}
++ v(xmirror.pdb)={vdd} v(xmirror.pdiode_mid)={vdd-0.192} v(xmirror.pgate)={vdd-0.444}
 .nodeset v(xint.tail)=0.268 v(xint.foldp)={vdd-0.212} v(xint.foldn)={vdd-0.212} v(xint.botp)=0.242
 + v(xint.botn)=0.242 v(xint.cmref)=0.366 v(xint.repfold)={vdd-0.213} v(xint.reppair)=0.253
 + v(xint.repbot)=0.234 v(outp)=0.544 v(outn)=0.544 v(sump)=0.544 v(sumn)=0.544 v(cmo)=0.365 v(cmi)=0.365

@@ -22,19 +22,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg1
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M8 l=3u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=M9 l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=M11 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 240 0 0 {name=M12 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 2 1 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=M15 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M16 l=7u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 560 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 100 0 0 {name=M18 l=3u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 240 0 0 {name=M19 l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1670 380 2 0 {name=M20 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 380 0 0 {name=M33 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 660 0 0 {name=M21 l=1u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 800 0 0 {name=M22 l=7u w=20u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 100 0 0 {name=M18 l=3u w=48u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 240 0 0 {name=M19 l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1670 380 2 0 {name=M20 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 380 0 0 {name=M33 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 660 0 0 {name=M21 l=1u w=256u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 800 0 0 {name=M22 l=7u w=40u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1730 600 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1730 800 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3150 800 0 0 {name=M25 l=7u w=80u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,7 +55,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 1340 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1480 0 0 {name=M39 l=7u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 1200 0 0 {name=M40 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 1340 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1250 1340 0 0 {name=C1 model=cap_cmim w=17.1u l=17.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 1340 0 0 {name=C1 model=cap_cmim w=16.5u l=16.5u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1340 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -68,19 +68,19 @@ T {pd series switch} 440 556 0 0 0.2 0.2 {}
 T {16 cascode fingers} 440 696 0 0 0.2 0.2 {}
 T {16 units, 5 uA} 440 836 0 0 0.2 0.2 {}
 T {pull-up in pd} 580 416 0 1 0.2 0.2 {}
-T {weak, its VSD sets the sources' VSD} 940 136 0 0 0.2 0.2 {}
+T {sets the units' VSD, 50 mV over VDsat at slow_hot} 940 136 0 0 0.2 0.2 {}
 T {4 cascode fingers} 940 276 0 0 0.2 0.2 {}
 T {pd series switch} 940 416 0 0 0.2 0.2 {}
 T {pd series switch} 940 556 0 0 0.2 0.2 {}
 T {4 cascode fingers} 940 696 0 0 0.2 0.2 {}
 T {4 units, 1.25 uA} 940 836 0 0 0.2 0.2 {}
 T {pull-down in pd} 1140 596 0 0 0.2 0.2 {}
-T {16 units, 5 uA} 1390 136 0 0 0.2 0.2 {}
-T {16 cascode fingers} 1390 276 0 0 0.2 0.2 {}
+T {32 units, 10 uA: sinks up by 500 ns} 1390 136 0 0 0.2 0.2 {}
+T {32 cascode fingers} 1390 276 0 0 0.2 0.2 {}
 T {PMOS half, ncasc near 0.65 V cold} 1390 460 0 0 0.2 0.2 {}
 T {pd series switch, NMOS half} 1710 416 0 0 0.2 0.2 {}
 T {copy of the iref stack device} 1390 696 0 0 0.2 0.2 {}
-T {16 units of 8.75 um2} 1390 836 0 0 0.2 0.2 {}
+T {32 units of 8.75 um2} 1390 836 0 0 0.2 0.2 {}
 T {pull-down in pd} 1770 636 0 0 0.2 0.2 {}
 T {pull-down in pd} 1770 836 0 0 0.2 0.2 {}
 T {3 MOhm, 9 us with the unit gates} 2080 456 0 1 0.2 0.2 {}
@@ -103,7 +103,7 @@ T {pd series switch} 440 1376 0 0 0.2 0.2 {}
 T {one unit, 0.31 uA, alive in pd} 440 1516 0 0 0.2 0.2 {}
 T {copy, charges C1 up to vdd} 690 1236 0 0 0.2 0.2 {}
 T {holds the timer low in pd} 690 1376 0 0 0.2 0.2 {}
-T {0.44 pF, opens the bypass about 0.7 us after pd falls} 1290 1376 0 0 0.2 0.2 {}
+T {0.41 pF, opens the bypass 0.63 to 0.68 us after pd falls} 1290 1376 0 0 0.2 0.2 {}
 T {minimum L, so the operating point converges} 1740 1236 0 0 0.2 0.2 {}
 T {minimum L inverter} 1740 1376 0 0 0.2 0.2 {}
 T {minimum L inverter} 2240 1236 0 0 0.2 0.2 {}

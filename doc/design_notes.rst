@@ -24,7 +24,7 @@ Mirror
 * **Gate-line noise frozen over the charge.** The unit gate lines had 0.7 to 1.7 MHz of bandwidth,
   and their noise (the bias DAC's among it) came to 13 to 14 ps of a single conversion
   (``doc/noise.rst``, estimate from ``.noise``). The unit gates now sit behind rhigh filters with a
-  bypass that a wake timer inside the mirror holds closed for about 0.7 us after pd falls.
+  bypass that a wake timer inside the mirror holds closed for 0.63 to 0.68 us after pd falls.
 * **MOS pseudo-resistors as filters.** The kit model was erratic above about 20 um of length at
   0.15 to 0.3 um of width, and gate tunnelling of the on-devices offset the lines. The filters are
   rhigh.
@@ -36,6 +36,22 @@ Mirror
   in it made the wake bench's fail at slow_cold, and a long-channel first inverter the stability
   bench's. The timer now charges up from pd release through a copy of one ngate unit, with a
   minimum-length inverter and no latch.
+* **vcm pushed to the rail at wake-up.** The sources come up before the sinks by design, and
+  their 20 uA went into the dump, which the vcm follower can sink only 6 uA of. In the wake
+  bench at slow_cold vcm stood at 1.04 V from 150 to 300 ns after release and came down only
+  when the sinks' gate line, slewed by the 5 uA PMOS copy into about 6 pF of sink gates, reached
+  its level near 450 ns. It then undershot by 5 mV and was still 1.22 mV off at 700 ns (1.23 mV
+  at fast_hot) against the plan's 1 mV. The PMOS copy and the sinks' diode now have 32 units
+  (10 uA, the unit current unchanged), and vcm leaves the rail about 50 ns sooner. The rest of
+  the error came from the bypass: the filtered lines carry the units' gate leakage through the
+  filter resistors, so vcm with the bypass closed sits about 1.5 mV below its settled value at
+  slow_cold, and the opening itself leaves a dip of about 1.2 mV for some 50 ns at fast_hot. With
+  the 0.44 pF timer the bypass opened at 683 to 729 ns, across the 700 ns check (0.71 mV off at
+  slow_cold and 1.04 mV at fast_hot). Copies of the wake bench (integrator extracted) with 0.39, 0.41, 0.425 and 0.47 pF
+  put the opening at 647 / 609, 674 / 633, 702 / 658 and 786 / 734 ns (slow_cold / fast_hot), and
+  vcm 0.44 / -0.33, 0.13 / -0.39, 0.36 / -0.43 and -1.26 / 0.15 mV off at 700 ns. The timer is
+  0.41 pF: the bypass opens 0.63 to 0.68 us after pd falls, after the PMOS gate line has settled
+  at 600 ns and early enough that vcm is back by 700 ns.
 * **I1n output resistance.** The sinks reach only about 3.7 MOhm, because the NMOS model keeps a
   high output conductance even at 7 um. The ratio is unaffected, since every sink shares one
   drain voltage at the virtual ground.
@@ -126,16 +142,28 @@ Crossings
 
 * **Stretch factor 1% low at slow_hot** (ss, 1.08 V, 85 C, passives wcs; ``doc/crossings.rst``).
   vcm rises to 0.60 V there, against 0.54 V at slow_cold. During a charge the summing node sits
-  about 55 mV above vcm, and about 80 mV more drops across the I1p steering switch at 20 uA, so
-  the I1p cascode has only about 54 mV from source to drain and leaves saturation. The PMOS
-  ratio falls to 63.1 while the NMOS ratio stays at 63.8. A twice wider I1p switch pair gained
-  only 0.2 (63.35 to 63.56 with the integrator extracted,
-  ``signoff sim sweeps/crossings.toml stretch --corner slow_hot --samples 0``) and was not kept.
-  The conversion bench at the same crossing met every row (time errors 4.4 and -0.1 ps, bin
-  97.8 ps, from a copy of ``sweeps/crossings.toml`` with the conversion bench added, integrator
-  extracted, on the design before the mirror's gate-line filter), because two-point calibration
-  takes out a gain error. The I1p stack needs a cascode bias that follows vcm, or a vcm with less
-  temperature drift. The case stands in ``signoff/pending``.
+  about 60 mV above vcm (the OTA needs about 50 mV of differential input to carry I1 through
+  Cf), and about 90 mV more drops across the I1p steering switch at 20 uA. The PMOS units took
+  0.30 V of the rest, 0.13 V above their saturation voltage, so the I1p cascode had 52 mV from
+  source to drain (0.135 V of saturation voltage) and lost output resistance. The PMOS ratio fell
+  to 62.9 while the NMOS ratio stayed at 63.8 (a copy of the stretch bench with each side
+  measured, integrator extracted). Three changes were tried at slow_hot with
+  ``signoff sim sweeps/crossings.toml stretch --corner slow_hot --samples 0``:
+
+  - a twice wider I1p switch pair: 63.35 to 63.56, not kept;
+  - the weak bottom device of the cascode bias stack 2 um wide instead of 1 um, which lowers the
+    units' VSD by 80 mV at every corner (0.22 V at slow_hot, 50 mV over saturation; 0.17 V at
+    slow_cold, 42 mV over) and gives it to the cascodes: 63.71, kept (63.72 with the sinks' 32-unit
+    feeder of the mirror entry on vcm at wake-up);
+  - with that, a vcm with less temperature drift (0.56 V at slow_hot): 63.75, and with the wider
+    switch as well 63.76. Each moves every block's operating point for 0.04 of the factor, and
+    neither was kept.
+
+  The remaining 0.15 below the other crossings is the drop that the OTA's input and the switch
+  leave. The conversion bench at the same crossing met every row before the change (time errors
+  4.4 and -0.1 ps, bin 97.8 ps, from a copy of ``sweeps/crossings.toml`` with the conversion
+  bench added, integrator extracted, design before the mirror's gate-line filter), because
+  two-point calibration takes out a gain error.
 
 Integrator layout
 -----------------

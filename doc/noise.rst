@@ -59,7 +59,9 @@ Results
 -------
 
 The table gives ps rms of hit time at t_int = 12.5 ns, on the schematic, with the gate-line filter
-described below. The last row is the first cut, before the filter.
+described below, for the design with the steering cell's phase hold and leakage twins and the
+mirror's 32-unit sink feeder and 2 um cascode-bias device. The last row is the first cut, before
+the filter.
 
 .. list-table::
    :header-rows: 1
@@ -71,39 +73,39 @@ described below. The last row is the first cut, before the filter.
      - fast_hot
    * - Comparator preamplifier
      - 4
-     - 2.49
-     - 2.43
-     - 2.61
+     - 2.50
+     - 2.44
+     - 2.62
    * - OTA (integrator cell)
      - 4
-     - 2.21
+     - 2.22
      - 2.05
-     - 4.27
+     - 4.21
    * - Bias cell lines
      - none
      - 1.43
      - 1.11
-     - 1.89
+     - 1.88
    * - I1 and I2 units
      - 5
-     - 9.53
-     - 9.45
-     - 9.68
+     - 9.57
+     - 9.46
+     - 9.73
    * - Mirror gate lines
      - 4
-     - 2.37
-     - 2.21
-     - 2.40
+     - 2.26
+     - 2.28
+     - 2.44
    * - Reset kT/C
      - 3
-     - 3.90
+     - 3.91
      - 3.80
-     - 4.22
+     - 4.23
    * - Total
      - 9
-     - 11.17
-     - 10.95
-     - 12.08
+     - 11.19
+     - 10.98
+     - 12.11
    * - Total of the first cut
      - 9
      - 17.48
@@ -169,27 +171,27 @@ the diode lines and the bias DAC share.
      - 1128
      - 1041
    * - lines_charge_ppm, filtered
-     - 701
-     - 694
-     - 681
+     - 658
+     - 659
+     - 645
    * - lines_ppm, filtered
-     - 190
-     - 177
-     - 192
+     - 181
+     - 182
+     - 195
    * - pgate_filtered_uv
-     - 85.0
-     - 77.2
-     - 95.0
+     - 78.1
+     - 71.0
+     - 87.5
    * - ngate_filtered_uv
-     - 71.2
-     - 64.4
-     - 78.2
+     - 69.4
+     - 63.3
+     - 76.8
 
 The filtered lines would take tens of microseconds to wake, so each filter has a bypass
 (transistors of 1 um length, whose VT is lower than at minimum length) that is closed in
-power-down and for about 0.7 us after pd falls. The bypass is controlled inside the mirror, so the
+power-down and for 0.63 to 0.68 us after pd falls. The bypass is controlled inside the mirror, so the
 ports are unchanged. A wake timer copies one ngate unit (0.31 uA, alive through power-down) into a
-PMOS unit that charges 0.44 pF from pd release. When the timer crosses the threshold of an
+PMOS unit that charges 0.41 pF from pd release. When the timer crosses the threshold of an
 inverter the bypass opens, and the copy then takes the timer to vdd, where its current stops. The
 timer's reference branch keeps its 0.31 uA while the channel is awake. A cold start with pd low
 also begins with the timer low, so the bypass is closed until the lines have settled. The error
@@ -213,44 +215,70 @@ charge bench prints the offsets and the resulting mismatch between I1p and I1n:
      - slow_cold
      - fast_hot
    * - pgate_offset_uv
-     - 654
-     - 404
-     - 1064
+     - 811
+     - 497
+     - 1346
    * - ngate_offset_uv
      - -138
      - -64
-     - -331
+     - -330
    * - source_sink_pct
-     - 1.68
+     - 1.70
      - 1.71
-     - 1.96
+     - 1.93
 
 The offset lowers I1p by about 1% at typ and 1.5% at fast_hot. It shifts I2p by the same fraction,
 so the ratio is unaffected, and the mismatch between sources and sinks stays under 2%.
 
-The units' gm/Id was left as it is. Lowering it cuts their own noise only with the square root of
-gm/Id, and at slow_cold the PMOS cascodes keep only about 30 mV of saturation margin (0.13 V
-across them against 0.10 V of saturation voltage, in a trial run of the charge deck that printed
-the devices' operating points), so the units cannot be given more VSD. A trial with the PMOS units at a quarter of their W/L (same area) helped
-at typ but not at slow_cold, where it left the units too close to triode, and it was not kept.
-
 What remains over budget
 ------------------------
 
-* The I1 and I2 units (9.5 to 9.7 ps against 5 ps) are now the largest source. Their channel
-  noise over the charge and the rundown is set by I1, t_int and the units' gm/Id, and the single
-  I2 unit adds flicker noise that the 800 ns rundown does not average. Integrated from 1 kHz
-  instead of 1 Hz the row reads 9.02 ps at typ
-  (``python3 scripts/noise_split.py --dir build/noise/typ/sources/spec/sources/typ --low 1e3
-  sources`` with the arguments of the sources bench).
+* The I1 and I2 units (9.5 to 9.7 ps against 5 ps) are the largest source. Integrated from
+  1 kHz instead of 1 Hz the row reads 9.02 ps at typ (``python3 scripts/noise_split.py --dir
+  build/noise/typ/sources/spec/sources/typ --low 1e3 sources`` with the arguments of the sources
+  bench, on the design before the changes of this note's last table), so it is channel noise and
+  not the flicker noise that calibration would follow.
 * Reset kT/C is 3.8 to 4.2 ps against 3 ps. kT/C alone on 2 pF each side is 64 uV differential,
   3.3 ps at typ, and the OTA's output noise through the closed reset switch adds to it.
-* The OTA is 4.27 ps at fast_hot against 4 ps.
+* The OTA is 4.21 ps at fast_hot against 4 ps.
 
-The total is 10.95 to 12.08 ps against the 9 ps budget at every corner. With the 12 ps of
+The total is 10.98 to 12.11 ps against the 9 ps budget at every corner. With the 12 ps of
 deterministic error that the plan allows, a single conversion leaves the 35 ps limit about once in
 35 at fast_hot and once in 50 at typ, against once in 190 at 9 ps. The model must carry these
 figures, so that the rms stretch row includes them.
+
+Why the units cannot reach their share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel noise of the units on one side is a current noise of 4 kT gamma (gm/Id) I. Averaged
+over a window T and taken on both sides of the differential integrator, it moves the hit time by
+
+    sigma_t = t_int sqrt(kT gamma (gm/Id) / Q),   Q = I T,
+
+and Q is the same for both slopes, since I1 t_int = I2 t_rundown. With the plan's own figures
+(I1 = 20 uA, so Q = 250 fC at t_int = 12.5 ns, and gm/Id near 13 to 15) this is 4.7 to 6.3 ps for
+each slope (gamma from 0.65 in weak inversion to 1), 6.7 to 8.9 ps for both, against the 5 ps share.
+Meeting the share needs gamma (gm/Id) near 5, which is an overdrive of about 0.3 V in the units
+and the cascodes. The stacks have no such headroom at 1.08 V: at slow_hot the PMOS stack has
+0.41 V from vdd to the summing node for the unit, its cascode and the switch, and the NMOS stack
+loses its cascode's saturation at the same corners (trial 3 below).
+
+Three attempts are recorded:
+
+1. The gate-line filter with its bypass, kept: the total fell from 17.5 to 11.2 ps at typ. It
+   leaves the units' own noise unchanged.
+2. The PMOS units at a quarter of their W/L at the same area, a trial not kept: it helped at typ,
+   but at slow_cold it left the units too close to triode.
+3. Every device on the NMOS unit lines (units, diodes, feeders, timer copy) at a quarter of its W/L
+   at the same area (0.625 um x 14 um per unit), a trial not kept: the units' row fell from 9.52
+   to 8.90 ps at typ (``signoff sim sweeps/noise.toml sources --corner typ`` on a copy of the
+   netlists; the total would be about 10.6 ps), and the NMOS units' VDS rose by 0.1 V, which left
+   the sink cascodes 11 mV over saturation at fs_cold and 28 mV into triode at slow_hot (operating
+   point of the charge deck at those crossings).
+
+The plan's budget is reachable only with a larger charge: twice I1 and twice Cf lower the units'
+row and reset kT/C by the square root of 2 (about 8.4 ps in total at typ, at about 0.15 mW more),
+which changes the plan's I1 and Cf and is not made here.
 
 Rows after the change
 ---------------------
@@ -259,11 +287,10 @@ The rows that the mirror can move were rerun with the filter and the wake timer.
 the integrator extracted, are in the README's table of results, from the runs named there. Two
 observations from the schematic runs made while the filter was chosen:
 
-* At fast_hot the bypass opens shortly before 700 ns (a trial of the mirror alone, not kept as a
-  bench, put it at 680 ns), so the vcm figure at 700 ns catches the step that the opening leaves
-  in the balance of sources and sinks, -1.40 mV against the plan's 1 mV (-1.23 mV with the
-  integrator extracted, and -1.22 mV at slow_cold). The wake code and the crossing do not move.
-  A larger timer capacitor would move the opening past 700 ns at every corner.
+* vcm at 700 ns after release first read 1.22 and 1.23 mV from its settled value at slow_cold and
+  fast_hot with the integrator extracted, against the plan's 1 mV. The sinks' feeder and the
+  timer capacitor were changed for it (``doc/design_notes.rst``, mirror); the wake figures of
+  the present design are in the README.
 * In 9 of the 12 stretch samples at typ the operating point failed in gmin and source stepping (the
   first cut failed the same way in the one sample that was tried), and ngspice fell back to its
   transient operating point, which runs for 10 us. That is short against the 9 us filter, so those

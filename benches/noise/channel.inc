@@ -5,8 +5,10 @@
 xbias vdd 0 pd vbn vbp vcn vcp vcm bias
 xdac iref vdd vdd bias_dac
 xmirror vdd 0 pd iref i1p_source i1n_source i2p_source i2n_source mirror
-xsteer vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen steering
-xint vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmo cmo reset phi1 phi2 integrator
+xsteer vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated
++ steering
+xint vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmo cmo reset phi1_gated phi2_gated
++ integrator
 xcmp vdd 0 pd vbn outp outn cmp comparator
 xwire_p outp 0 cparasitic C=15f
 xwire_n outn 0 cparasitic C=15f
@@ -63,11 +65,11 @@ iinject_n 0 outn dc 0 ac {inject/2} 180
 + v(xbias.st)=0.000 v(xbias.stb)={vdd} v(xbias.vref)={vdd-0.351} v(xbias.xz)=0.511 v(xbias.yn)=0.263
 + v(xbias.yp)={vdd-0.277}
 .nodeset v(xmirror.feed_high)={vdd-0.500} v(xmirror.feed_low)=0.259 v(xmirror.i1n_mid)=0.252
-+ v(xmirror.i1p_mid)={vdd-0.270} v(xmirror.i2n_mid)=0.253 v(xmirror.i2p_mid)={vdd-0.270}
++ v(xmirror.i1p_mid)={vdd-0.193} v(xmirror.i2n_mid)=0.253 v(xmirror.i2p_mid)={vdd-0.193}
 + v(xmirror.ncasc)=0.508 v(xmirror.ngate)=0.293 v(xmirror.ngate_out)=0.292 v(xmirror.nline_high)=0.518
-+ v(xmirror.nline_mid)={vdd-0.271} v(xmirror.pbias_high)=0.520 v(xmirror.pbias_low)=0.253
-+ v(xmirror.pbias_mid)={vdd-0.271} v(xmirror.pbias_top)={vdd-0.668} v(xmirror.pcasc)={vdd-0.674}
-+ v(xmirror.pdb)={vdd} v(xmirror.pdiode_mid)={vdd-0.269} v(xmirror.pgate)={vdd-0.444}
++ v(xmirror.nline_mid)={vdd-0.194} v(xmirror.pbias_high)=0.520 v(xmirror.pbias_low)=0.253
++ v(xmirror.pbias_mid)={vdd-0.193} v(xmirror.pbias_top)={vdd-0.575} v(xmirror.pcasc)={vdd-0.584}
++ v(xmirror.pdb)={vdd} v(xmirror.pdiode_mid)={vdd-0.192} v(xmirror.pgate)={vdd-0.444}
 .nodeset v(xint.tail)=0.268 v(xint.foldp)={vdd-0.212} v(xint.foldn)={vdd-0.212} v(xint.botp)=0.242
 + v(xint.botn)=0.242 v(xint.cmref)=0.366 v(xint.repfold)={vdd-0.213} v(xint.reppair)=0.253
 + v(xint.repbot)=0.234 v(outp)=0.544 v(outn)=0.544 v(sump)=0.544 v(sumn)=0.544 v(cmo)=0.365
