@@ -149,7 +149,7 @@ and they change the steering cell's ports, so they are listed here for the same 
        The first cut came to 17.5 ps rms, the gate lines alone 13 to 14 ps. The unit gates now sit
        behind rhigh filters (3 MOhm on the PMOS line, 1 MOhm on the sinks' line, 5 to 9 us), so line
        noise is common to the charge and the rundown, and a transmission gate bypasses each filter
-       in power-down and for about 0.75 us after pd falls, timed inside the mirror. The estimate is
+       in power-down and for 0.63 to 0.68 us after pd falls, timed inside the mirror. The estimate is
        now 11.2, 11.0 and 12.1 ps at typ, slow_cold and fast_hot, still over the 9 ps budget: the
        units' own noise (9.5 ps) is the largest part.
      - ``doc/noise.rst``; ``wake_code`` for the bypass; the model's ``rms_16_phases`` later. The
