@@ -193,6 +193,11 @@ Schematics
 Benches
 -------
 
+* **Hit latch found clear at typ.** After the mirror's cascode-bias change the stability bench's
+  integrating state at typ converged with the hit latch clear, behind its 100 kOhm pull, with the
+  old and the new operating-point guesses alike. The pull is 10 kOhm now; it still carries no
+  current once the latch sits at its level, and the margins at the three corners were unchanged
+  to 0.1 degree.
 * **Stability bench slow at the corners.** One operating point of eight copies of the channel
   (four loop states, two injections each) fell back to true gmin stepping and source stepping at
   some corners, and the bench solved it twice (one ``op``, one inside ``ac``), up to 5.4 minutes

@@ -201,6 +201,10 @@ def load(run):
         record = json.loads(run.record.read_text())
         run.returncode, run.cpu_s, run.wall_s, run.design = (record["returncode"], record["cpu_s"], record["wall_s"],
                                                              record["design"])
+        # The document names the command that was run, not the one that these arguments would run.
+        if not (isinstance(record["command"], list) and all(isinstance(part, str) for part in record["command"])):
+            raise TypeError("command")
+        run.command = record["command"]
     except OSError:
         run.failure = f"not run, no record at {run.record}"
     except (ValueError, KeyError, TypeError):

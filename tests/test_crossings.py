@@ -316,3 +316,19 @@ def test_command_bench_is_read_from_its_command_log(tmp_path):
     (folder / "command.log").write_text("pm_diff_deg = 72.9\npm_deg = 68.0\n")
     assert run.log("slow_hot").name == "command.log"
     assert crossings.read_point(run, "slow_hot", False).values == {"pm_diff_deg": 72.9, "pm_deg": 68.0}
+
+
+def test_document_names_the_command_that_was_run(tmp_path):
+    run = make_run(tmp_path, "conversion", "typ", "crossings_conversion_nominal.log")
+    made = ["signoff", "sim", "signoff/interpolator.toml", "conversion", "--corner", "typ", "--samples", "8",
+            "-j", "3", "--out", "build/mismatch/typ"]
+    record = json.loads(run.record.read_text())
+    run.record.write_text(json.dumps(dict(record, command=made)))
+    crossings.load(run)
+    assert run.command == made
+
+    record["command"] = "signoff sim"
+    run.record.write_text(json.dumps(record))
+    broken = crossings.Run("conversion", "typ", ["signoff"], run.folder)
+    crossings.load(broken)
+    assert broken.failure.startswith("unreadable record")

@@ -55,48 +55,49 @@ hit time is that edge less the calibrated interval of the code.
 ## Results
 
 The integrator is simulated as its extracted layout (capacitance only) in every bench. The other
-cells are schematics with estimated wire loads, and the controller is co-simulated RTL. Each
-figure comes from `signoff sim signoff/interpolator.toml BENCH --corner C` (conversion, wake,
-stability) or from `signoff run signoff/interpolator.toml` (the other benches) on the circuit of
-this commit, at typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot
-(ff, 1.32 V, 85 C, passives bcs). CI repeats every one of them with `signoff run`.
+cells are schematics with estimated wire loads, and the controller is co-simulated RTL. Every
+figure comes from one run, `signoff run signoff/interpolator.toml -j 5` at commit 3b11549 (the
+circuit of this commit), at typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs)
+and fast_hot (ff, 1.32 V, 85 C, passives bcs). CI repeats every one of them. At typ the
+conversion, wake and idle benches reached their operating point only through ngspice's
+transient fallback, which signoff notes in its report.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
-| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.83 | 97.82 | 97.73 | 2.8 ps (typ), 5.8 ps |
-| time_error_early (ps) | within 35 | -3.28 | -0.44 | 0.70 | 31.7 ps |
-| time_error_late (ps) | within 35 | -1.77 | -1.18 | -0.47 | 33.2 ps |
-| code_spread (count) | at most 0.99 | 0.086 | 0.090 | 0.130 | 0.86 count |
-| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.12% | 1.25% | 0.98% | 1.75 points |
-| pm_differential (deg) | at least 55 | 70.3 | 73.5 | 70.1 | 15.1 |
+| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.69 | 97.86 | 97.67 | 2.9 ps (typ), 5.7 ps |
+| time_error_early (ps) | within 35 | 0.70 | 3.16 | 0.59 | 31.8 ps |
+| time_error_late (ps) | within 35 | -1.33 | -2.79 | -0.36 | 32.2 ps |
+| code_spread (count) | at most 0.99 | 0.149 | 0.082 | 0.156 | 0.83 count |
+| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.15% | 1.24% | 0.97% | 1.76 points |
+| pm_differential (deg) | at least 55 | 70.2 | 73.4 | 70.0 | 15.0 |
 | pm_differential_reset (deg) | at least 55 | 65.1 | 66.5 | 64.9 | 9.9 |
-| pm_common_mode (deg) | at least 55 | 90.7 | 89.0 | 92.0 | 34.0 |
+| pm_common_mode (deg) | at least 55 | 90.7 | 89.0 | 91.9 | 34.0 |
 | pm_common_mode_refresh (deg) | at least 55 | 79.9 | 88.0 | 81.1 | 24.9 |
 | wake_code (LSB) | within 1 | 0 | 0 | 0 | 1 LSB |
 | bias_startup, latest of three starts (ns) | at most 500 | 189 | 231 | 165 | 269 ns |
-| power (mW) | at most 1.5, typ only | 0.326 | (0.205) | (0.531) | 1.17 mW |
+| power (mW) | at most 1.5, typ only | 0.329 | (0.210) | (0.529) | 1.17 mW |
 | powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.84 | 3.16 uA |
-| idle_drift (ps) | within 35 | -0.47 | -0.16 | 1.11 | 33.9 ps |
-
-The model rows (inl, model_agreement, and the stretch rows rms_16_phases and dnl) and the logic
-and flow rows have no bench yet and stand in `signoff/pending`. code_spread and idle_drift are
-rows of our own configuration.
+| idle_drift (ps) | within 35 | 1.75 | -0.14 | 0.84 | 33.3 ps |
 
 Other figures of the same runs:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | Codes of the four hits in phase order (conversion) | 89, 103, 118, 132 | 88, 102, 117, 131 | 90, 104, 119, 133 |
-| Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.003 |
-| Static power while armed (uW) | 327 | 205 | 532 |
-| Energy of the late conversion beyond idle (pJ) | -7.8 | -1.9 | -24.0 |
+| Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.002 |
+| Static power while armed (uW) | 330 | 210 | 530 |
+| Energy of the late conversion beyond idle (pJ) | -4.6 | -1.5 | -15.2 |
 | Start-up after pd release, supply step and slow ramp (ns, startup) | 189, 160, 0 | 231, 217, 11 | 165, 118, 0 |
-| vcm at 700 ns after release, less its settled value (mV, wake) | 0.41 | -1.22 | -1.23 |
-| Wake hit less settled hit before quantisation (LSB, wake) | 0.029 | 0.047 | -0.012 |
+| vcm at 700 ns after release, less its settled value (mV, wake) | 0.13 | 0.13 | -0.39 |
+| Wake hit less settled hit before quantisation (LSB, wake) | -0.002 | 0.039 | -0.029 |
 | Output common mode from vcm, worst loop state (mV, stability) | -0.34 | -0.63 | -2.31 |
 | OTA gain in reset and while integrating (dB, stability) | 55.0, 53.6 | 55.0, 49.6 | 53.8, 53.2 |
-| Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | 13.5, 13.5 | 11.5, 11.5 | -32.4, -32.2 |
-| Power-down current: vdd, vddd, iref (uA) | 0.030, 0.002, 1.25 | 0.017, 0.000, 1.24 | 0.47, 0.11, 1.26 |
+| Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | -57.9, -57.9 | 11.5, 11.5 | -32.4, -32.2 |
+| Power-down current: vdd, vddd, iref (uA) | 0.031, 0.002, 1.25 | 0.018, 0.000, 1.24 | 0.48, 0.11, 1.26 |
+
+The leakage at typ is read at the operating point that the transient fallback left, which may not
+be fully settled; sump and sumn agree within 0.02 pA there, and the drift between them is what
+moves the conversion.
 
 The conversion energy is negative because the CMFB phases stop during a conversion, so a
 conversion costs slightly less than the same time spent armed. Power is the armed power plus
