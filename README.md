@@ -152,8 +152,8 @@ Outside CI, `make crossings` and `make mismatch` write doc/crossings.rst, `make 
 picture of the layout, and `python3 scripts/noise_budget.py --corner C --run` the noise estimate
 of doc/noise.rst.
 
-`.ci/run` installs what it needs and calls `make check`. On a fresh clone with 8 cores it took
-1263 s (111 min of CPU in all). A conversion or wake run takes about 14 min of CPU, a stability
+`.ci/run` installs what it needs and calls `make check`. On a fresh clone with 8 cores, at
+commit d24fb3c, it took 1263 s (111 min of CPU in all). A conversion or wake run takes about 14 min of CPU, a stability
 run about 25 s.
 
 `signoff` is a tool that the project needs. It judges the benches against the locked limits in
