@@ -59,8 +59,8 @@ cells are schematics with estimated wire loads, and the controller is co-simulat
 figure comes from one run, `signoff run signoff/interpolator.toml -j 5` at commit 3b11549 (the
 circuit of this commit), at typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs)
 and fast_hot (ff, 1.32 V, 85 C, passives bcs). CI repeats every one of them. At typ the
-conversion, wake and idle benches reached their operating point only through ngspice's
-transient fallback, which signoff notes in its report.
+conversion, wake and idle benches, and 6 of the 12 stretch samples, reached their operating point
+only through ngspice's transient fallback, which signoff notes in its report.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
@@ -78,6 +78,10 @@ transient fallback, which signoff notes in its report.
 | power (mW) | at most 1.5, typ only | 0.329 | (0.210) | (0.529) | 1.17 mW |
 | powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.84 | 3.16 uA |
 | idle_drift (ps) | within 35 | 1.75 | -0.14 | 0.84 | 33.3 ps |
+
+The model rows (inl, model_agreement, and the stretch rows rms_16_phases and dnl) and the logic
+and flow rows have no bench yet and stand in `signoff/pending`. code_spread and idle_drift are
+rows of our own configuration.
 
 Other figures of the same runs:
 
@@ -153,8 +157,8 @@ picture of the layout, and `python3 scripts/noise_budget.py --corner C --run` th
 of doc/noise.rst.
 
 `.ci/run` installs what it needs and calls `make check`. On a fresh clone with 8 cores, at
-commit d24fb3c, it took 1263 s (111 min of CPU in all). A conversion or wake run takes about 14 min of CPU, a stability
-run about 25 s.
+commit 3396ff9, it took 1082 s (105.5 min of CPU in all). A conversion or wake run takes about
+14 min of CPU, a stability run about 25 s.
 
 `signoff` is a tool that the project needs. It judges the benches against the locked limits in
 `signoff/interpolator.limits.toml` and `signoff/integrator.limits.toml`, copies of the
