@@ -16,7 +16,7 @@ COSIM    := build/cosim/controller_cosim.so
 LAYOUTS  := build/layout/integrator.gds
 KLAYOUT  := HOME=$(XSCHEM_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all netlists cosim layout layout-png test signoff check demo clean
+.PHONY: all netlists cosim layout layout-png test signoff check demo clean crossings mismatch plots
 
 all: netlists cosim layout
 
@@ -77,3 +77,14 @@ crossings: all
 
 mismatch: all
 	python3 scripts/crossings.py mismatch
+
+# Plots of the datasheet, outside CI: the model bench at typ, then the transistor waveforms on its
+# models and cells (doc/*.png)
+PLOTS := build/plots/model/spec/model/typ
+
+plots: all $(PYTHON)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/interpolator.toml model --corner typ --out build/plots/model
+	$(PYTHON) scripts/plot_model.py $(PLOTS)/hits.csv
+	$(PYTHON) scripts/plot_transistors.py conversion --cells $(PLOTS)
+	$(PYTHON) scripts/plot_transistors.py wake --cells $(PLOTS)

@@ -35,7 +35,9 @@ vhit hit_source 0 pwl(0 0 {th1-50p} 0 {th1+50p} {vddd} {th1+20n} {vddd} {th1+20.
 + {th3-50p} 0 {th3+50p} {vddd} {th3+20n} {vddd} {th3+20.1n} 0
 + {th4-50p} 0 {th4+50p} {vddd} {th4+20n} {vddd} {th4+20.1n} 0)
 rhit hit_source hit 2k
-vrst rst_n 0 pwl(0 0 10n 0 10.1n {vddd})
+* rst_n is released before the first clock edge, so the logic leaves its reset synchroniser
+* at the second edge and acts from the third, as the placement of the hits assumes.
+vrst rst_n 0 pwl(0 0 1n 0 1.1n {vddd})
 vpdreq pd_req 0 0
 
 * CHANNEL

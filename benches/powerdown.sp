@@ -22,7 +22,7 @@ vclk clk_source 0 pulse(0 {vddd} {t0-50p} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_source clk 50
 vhit hit_source 0 pwl(0 0 200n 0 200.1n {vddd} 220n {vddd} 220.1n 0)
 rhit hit_source hit 2k
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
+vrst rst_n 0 pwl(0 0 7.5n 0 7.6n {vddd})
 vpdreq pd_req 0 {vddd}
 
 * CHANNEL

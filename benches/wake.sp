@@ -29,7 +29,7 @@ rclk clk_source clk 50
 vhit hit_source 0 pwl(0 0 {tha-50p} 0 {tha+50p} {vddd} {tha+20n} {vddd} {tha+20.1n} 0
 + {thb-50p} 0 {thb+50p} {vddd} {thb+20n} {vddd} {thb+20.1n} 0)
 rhit hit_source hit 2k
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
+vrst rst_n 0 pwl(0 0 7.5n 0 7.6n {vddd})
 vpdreq pd_req 0 pwl(0 {vddd} {trel} {vddd} {trel+0.1n} 0)
 
 * CHANNEL

@@ -221,3 +221,31 @@ Benches
   or the edge-set hit latch comes up clear, and ``rshunt=1e10``.
 * **False settle figure.** ``a > b`` inside ``.control`` is a shell redirection in ngspice, so it
   wrote a file and read as settled. Comparisons use ``gt`` and ``lt``.
+
+Model and its benches
+---------------------
+
+* **Model 60 ps late against the transistors.** The first charge block run started from its
+  operating point with pd low, while the conversion bench wakes the channel from power-down. The
+  mirror's filtered gate lines settle for tens of microseconds once the wake bypass opens, so in
+  the conversion bench's first microseconds both currents sat about 5% above those of the block
+  run. Charge and rundown scale together, but the comparator's threshold and delay do not, and
+  the model crossed 3.5 to 4.3 ns of rundown (55 to 67 ps of hit time) later than the
+  transistors at typ. The charge block run now wakes the channel as the controller does and takes
+  its first charge when the conversion bench takes its first hit. The same four hits then differ
+  by 1.7 to 7.2 ps (worked from the block run's figures, noise off).
+* **Drift during the block run.** The same settling drifts the currents by some 0.5% per
+  microsecond, and the first charge of a run kept 0.5 to 0.9 mV less than the line through the
+  others. Each charge now also records the fall of its own rundown over 40 ns, and its kept level
+  is scaled to the first rundown's.
+* **Rundown not straight enough for one slope.** A slope taken over 250 ns after the first charge
+  set the model's stretch factor 0.7% off the conversion bench's bin. The model now takes the
+  drop of the first rundown every 100 ns over 900 ns, and interpolates it.
+* **Leakage read with the latch set.** The leakage deck first held arm high at its operating
+  point, where the edge-set hit latch can come up set, and read I1 (19.6 uA) as leakage. arm is
+  low there now, which clears the latch and changes nothing at the summing nodes.
+* **A negative clock delay.** The hits bench started its clock with a delay of -1.125 ns, which
+  Icarus takes as a very large one, so the clock never ran. The logic bench showed it.
+* **Reset settled past the fit's resolution.** At some corners the reset leaves less than 1e-4
+  of the output, and the least-squares gain came out slightly negative. Any gain below 1e-4 is
+  now taken as 1e-4, an upper bound on the residual, and a clearly negative one still fails.

@@ -39,14 +39,25 @@ module controller #(
     logic [2:0]  phase;
     logic        phases_on;
     logic        pd_held;
+    logic [1:0]  reset_sync;
+    logic        rst_sync_n;
 
     // pd follows rst_n at once, so that the channel is powered down from the first instant of a chip reset
     assign pd = pd_held || !rst_n;
 
+    // RESET SYNCHRONISER
+    // rst_n is released asynchronously by the chip; the logic leaves reset two edges later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_sync[1];
+
     // SYNCHRONISERS
     // The second flop of the hit synchroniser is run itself, so run rises at E2.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             hit_meta <= 1'b0;
             cmp_meta <= 1'b1;
             cmp_sync <= 1'b1;
@@ -59,8 +70,8 @@ module controller #(
 
     // CMFB PHASES
     // 20 MHz, three cycles on and one off for each phase.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             phase <= 3'd0;
             phi1  <= 1'b0;
             phi2  <= 1'b0;
@@ -76,8 +87,8 @@ module controller #(
     assign phases_on = (state == WAKE) || (state == ARMED && !hit_meta);
 
     // SEQUENCE
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state    <= OFF;
             timer    <= '0;
             count    <= '0;

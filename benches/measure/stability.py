@@ -1,12 +1,12 @@
 """Stability bench: the channel's four loop states, each in a deck of its own."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import margin  # noqa: E402
+import ngspice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parents[1]
 
@@ -17,8 +17,6 @@ STATES = {
     "cm": ("charge=1", "vc=1", "ic=1"),
     "refresh": ("ph2=1", "vc=1", "ic=1"),
 }
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|Timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|Unable to open", re.M)
 MINUTES = 10
 
 
@@ -46,16 +44,7 @@ def deck(state, header, netlist, channel):
 
 
 def simulate(folder, state, header, netlist, channel):
-    path = folder / f"loop_{state}.sp"
-    path.write_text(deck(state, header, netlist, channel))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=MINUTES * 60)
-    log = done.stdout + done.stderr
-    (folder / f"loop_{state}.log").write_text(log)
-    found = ERROR.search(log)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"ngspice exited with {done.returncode}"
-        raise ValueError(f"{state}: {reason}; see {folder / f'loop_{state}.log'}")
+    ngspice.run(folder, f"loop_{state}", deck(state, header, netlist, channel), MINUTES, label=state)
 
 
 def latch_set(folder, vddd):
