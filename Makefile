@@ -58,8 +58,20 @@ $(PYTHON):
 test: all $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# The channel's configuration takes most of the machine; the others run beside it on two cores
+# and print their reports once it is done.
+MAIN_CONFIG   := signoff/interpolator.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+	    (signoff run -j 2 $$config > build/$$(basename $$config .toml).signoff.log 2>&1) & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 check: test signoff
 

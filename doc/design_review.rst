@@ -61,8 +61,10 @@ on the schematic.
      - serious
      - Preamplifier band-limited by 0.45 pF across its loads (5.5 to 8.5 MHz). Its input noise is
        estimated from ``.noise`` at 50 to 69 uV rms (block bench ``comparator_noise``), about 3 ps.
-       The channel's noise estimate belongs to the model bench, which is not built yet.
-     - Open: listed in ``signoff/pending`` under ``model``.
+       The model bench runs the channel's ``.noise`` decks at each corner and carries the estimate
+       into the model as a seeded Gaussian jitter.
+     - ``rms_16_phases`` (stretch row), and ``noise_budget`` in ``signoff/pending``
+       (``doc/noise.rst``).
    * - DR-8
      - The reset state has feedback factor 1, so its margin is lower than the integrating one.
      - minor
@@ -84,17 +86,18 @@ on the schematic.
      - serious
      - The controller drops arm, resets the integrator for 16 cycles and re-arms after 8000 idle
        cycles (50 us). A hit latched as arm falls is lost with the reset.
-     - The controller bench checks the refresh period, and a planted fault
-       (``tests/faults/no_refresh.patch``) must make it fail. A conversion after a long idle with
-       the drift preset from simulated leakage is not built yet.
+     - The logic bench checks the refresh period, and a planted fault
+       (``tests/faults/no_refresh.patch``) must make it fail. The project row ``idle_drift``
+       converts after the drift of one refresh period, preset from simulated leakage.
    * - DR-12
      - A hit near the setup window may be caught at either of two edges. The chip cannot tell
        which edge the code refers to, so its time stamp can be off by 64 LSB.
      - serious
      - The controller asserts ``mark`` for exactly the cycle that starts at E2. The chip latches its
        coarse time with ``mark``, and the hit time is that edge less code x 97.7 ps plus a constant.
-     - The controller bench sweeps 25 hits across a clock period and checks each reconstructed
-       time stamp within 1 LSB; ``tests/faults/late_run.patch`` must make it fail.
+     - The logic bench (row ``logic_bench``) converts hits across a clock period and next to each
+       edge around the model and checks each reconstructed time stamp within 1 LSB; the planted
+       fault ``late_run`` must make it fail.
    * - DR-13
      - Found while building the mirror: with the sinks on the iref line, 85 units leaving triode at
        wake-up kick the line by 40 mV, and at 1.25 uA it is still 2.7% off 600 ns later.
@@ -108,7 +111,8 @@ Review of the first cut
 The landed first cut was read against the specification and the plan, with its netlists,
 benches, logged runs and the waveforms of a typical conversion. Numbering continues after
 DR-13. DR-24 and DR-25 are changes of our own that came out of DR-19 and the idle-drift case,
-and they change the steering cell's ports, so they are listed here for the same review.
+and they change the steering cell's ports, so they are listed here for the same review. DR-26 is
+a change of the controller of our own, made with the logic bench and the flow.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +192,10 @@ and they change the steering cell's ports, so they are listed here for the same 
      - The stretch bench's current ratio (63.88 at typ) is not the channel's stretch factor
        (63.77 from the crossings), because the OTA does not settle within the charge.
      - minor
-     - The model will take the charge that the integrator keeps from a block run.
-     - Open: ``model`` and ``model_agreement`` in ``signoff/pending``.
+     - The model takes the charge that the integrator keeps, and the rundown, from a block run of
+       mirror, steering, integrator and comparator, woken from power-down as the controller wakes
+       it.
+     - ``model_agreement``.
    * - DR-21
      - With vddd at 1.08 V and vdd at 1.32 V, pd and reset reach PMOS gates on vdd with a weak
        high, which may leak into the power-down figure.
@@ -227,3 +233,12 @@ and they change the steering cell's ports, so they are listed here for the same 
        drain area (3.5 um PMOS on sumn, 1.5 um NMOS on sump, sources on vcm).
      - The project row ``idle_drift``: a conversion after the drift of one refresh period, preset
        from the simulated leakage of each summing node, against the same conversion without it.
+   * - DR-26
+     - rst_n comes from the chip and is released asynchronously, so a release close to a clock
+       edge could leave some of the controller's flops in reset for one more cycle than others.
+     - minor
+     - A two-flop reset synchroniser: the logic leaves reset two edges after rst_n rises, and
+       pd still follows rst_n at once. The benches release rst_n so that the logic acts from the
+       same edge as before.
+     - ``logic_reset``: the logic bench releases rst_n at seven phases against the clock and
+       counts unknown outputs; the flow bounds the path from rst_n.

@@ -189,17 +189,23 @@ def write_parameters(path, params):
 def noise_estimate(folder, environment):
     """The .noise decks of the noise configuration, with their post scripts, summed at 12.5 ns."""
     config = tomllib.loads(NOISE_CONFIG.read_text())
+    decks = sorted({ROOT / bench["deck"] for bench in config["bench"]})
+    places = {deck: Path(folder) / "noise" / deck.stem for deck in decks}
+
+    # the post scripts read the deck's log as run.log, as under signoff
+    def run_deck(deck):
+        place = places[deck]
+        place.mkdir(parents=True, exist_ok=True)
+        text = compose(deck, place, environment["header"], environment["netlist"])
+        log = ngspice.run(place, "run", text, MINUTES, label=f"noise deck {deck.stem}")
+        return {name: str(value) for name, value in ngspice.figures(log).items()}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = dict(zip(decks, pool.map(run_deck, decks)))
     figures = {}
-    runs = {}
     for bench in config["bench"]:
         deck = ROOT / bench["deck"]
-        place = Path(folder) / "noise" / deck.stem
-        if deck not in runs:
-            place.mkdir(parents=True, exist_ok=True)
-            # the post scripts read the deck's log as run.log, as under signoff
-            log = ngspice.run(place, "run", compose(deck, place, environment["header"], environment["netlist"]),
-                              MINUTES, label=f"noise deck {deck.stem}")
-            runs[deck] = {name: str(value) for name, value in ngspice.figures(log).items()}
+        place = places[deck]
         post = subprocess.run(bench["post"], shell=True, cwd=ROOT, capture_output=True, text=True, timeout=600,
                               env={**os.environ, "SIGNOFF_DIR": str(place)})
         (place / f"{bench['name']}.post.log").write_text(post.stdout + post.stderr)
@@ -237,12 +243,18 @@ def run_model(folder, vdd, plusargs):
 
 
 def block_runs(folder, environment):
-    charge = simulate(folder, "charge", MODEL / "charge.sp", environment)
-    rundown = rundown_slope([0.0] + need(charge, "charge", [f"drop_{k}_v" for k in range(1, STEPS)]))
-    comparator = simulate(folder, "comparator", MODEL / "comparator.sp", environment, {"fast": f"{rundown * 1e6:.6g}"})
-    leak = simulate(folder, "leak", MODEL / "leak.sp", environment)
-    control = simulate(folder, "control", MODEL / "control.sp", environment)
-    noise = noise_estimate(folder, environment)
+    """Every block run of the model at one corner; those that do not wait for another run side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        charge_run = pool.submit(simulate, folder, "charge", MODEL / "charge.sp", environment)
+        leak_run = pool.submit(simulate, folder, "leak", MODEL / "leak.sp", environment)
+        control_run = pool.submit(simulate, folder, "control", MODEL / "control.sp", environment)
+        noise_run = pool.submit(noise_estimate, folder, environment)
+        charge = charge_run.result()
+        rundown = rundown_slope([0.0] + need(charge, "charge", [f"drop_{k}_v" for k in range(1, STEPS)]))
+        comparator_run = pool.submit(simulate, folder, "comparator", MODEL / "comparator.sp", environment,
+                                     {"fast": f"{rundown * 1e6:.6g}"})
+        leak, control, noise, comparator = (run.result() for run in (leak_run, control_run, noise_run,
+                                                                     comparator_run))
     params, derived = channel_parameters(charge, comparator, leak, noise)
     fixture = fixture_parameters(control)
     write_parameters(Path(folder) / "model_params.txt", params)

@@ -13,7 +13,7 @@ gleam-stretch model block run: charge kept by the integrator, rundown slope, res
 * whole range; five charges follow, of t1 to t5, each run down for t_hold only. Each ends as the
 * controller ends one: arm falls, run falls a cycle later as reset closes, and reset opens with
 * arm rising 16 cycles after that.
-.param t_wake=14.5n t_arm=814.5n t_release=814.5n tclk=6.25n t_reset=100n t_gap=200n
+.param t_wake=14.5n t_arm=814.5n t_release=814.5n tclk=6.25n t_reset=100n t_gap=50n
 .param t_ref=30n t_slope=900n t_hold=80n t_fall=40n
 .param t0=12.4n t1=6.4n t2=7.9n t3=9.4n t4=10.9n t5=12.4n
 .param h0=995n r0={h0+t0} f0={r0+t_ref+t_slope+10n} g0={f0+tclk+t_reset}
@@ -101,7 +101,7 @@ chit_seen hit_seen 0 10f
 ccmp cmp 0 10f
 
 .save v(outp) v(outn) v(hit) v(run) v(arm) v(hit_seen) v(cmp) i(vmeter_i1p) i(vmeter_i1n) i(vmeter_i2p) i(vmeter_i2n)
-.tran 0.2n {tstop}
+.tran 0.5n {tstop}
 
 * HIT PATH
 .meas tran hit_0 when v(hit)={vddd/2} rise=1

@@ -1,0 +1,499 @@
+gleam-stretch datasheet
+=======================
+
+gleam-stretch is a per-channel fine-time interpolator for a silicon-microstrip readout chip in
+IHP SG13G2. It measures the interval from a discriminator edge to the second rising edge of the
+chip's 160 MHz clock (6.25 to 12.5 ns), stretches it 64 times in a dual-slope integrator and
+counts the stretched interval on the same clock. The raw count gives, after a two-point
+calibration, a 6-bit fine code with a 97.7 ps bin. The channel runs from 1.08 to 1.32 V and -20
+to 85 C, converts hits at up to 50 kHz and is powered down between spills.
+
+A hit steers the charge current I1 (about 20 uA on each side) into the virtual grounds of a fully
+differential folded-cascode OTA with two 2 pF cap_cmim feedback capacitors. From the second
+clock edge after the hit (E2), the rundown current I2 = I1/64 discharges the same capacitors, and
+the controller counts clock cycles until the comparator fires. Both slopes use the same
+capacitors, so the stretch factor is the ratio of unit devices in the mirror bank.
+
+Block diagram
+-------------
+
+::
+
+   iref --> mirror --I1, I2--> steering --sump, sumn--> integrator --outp, outn--> comparator --cmp--+
+              ^                  ^    |                    ^                                          |
+   bias ------+------------------+----|--------------------+-------------- vbn --------------+        |
+                                 |    +--hit_seen-------------------------------------------------+   |
+   hit --------------------------+                                                               v   v
+                                 <------------- pd, arm, run, reset, phi1, phi2 -------------- controller
+                                                                                                  |
+                                                                         code, valid, overflow, mark
+
+The controller (``rtl/controller.sv``) is synthesisable SystemVerilog. It holds the only clock of
+the channel; the analog cells take none, so nothing in them toggles in power-down.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - Analog supply, 1.08 to 1.32 V
+   * - vddd
+     - supply
+     - Supply of the steering logic, same range
+   * - iref
+     - in
+     - 1.25 uA into the pin from the chip's bias DAC; it keeps flowing in power-down
+   * - hit
+     - in
+     - Discriminator output; the rising edge is the hit
+   * - clk
+     - in
+     - 160 MHz clock of the controller
+   * - rst_n
+     - in
+     - Chip reset, asserted asynchronously, released through a two-flop synchroniser
+   * - pd_req
+     - in
+     - Power-down request from the chip, synchronous to clk
+   * - code[7:0], valid, overflow
+     - out
+     - Raw rundown count, valid for one cycle; overflow with code 255 when the comparator has
+       not fired after 255 cycles
+   * - mark
+     - out
+     - High for exactly the cycle that starts at E2; the chip latches its coarse time with it
+
+hit_seen, cmp, pd, arm, run, reset, phi1 and phi2 join the analog cells to the controller inside
+the channel.
+
+Electrical characteristics
+--------------------------
+
+Conditions are the three corners of the specification: typ (tt, 1.2 V, 25 C), slow_cold (ss,
+1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with vddd equal to vdd.
+Min and max are taken over the three corners, typ is the typ corner. Every figure comes from one
+run, ``signoff run signoff/interpolator.toml -j 7`` at commit 2e610d3, except the integrator's own
+margin (``signoff run signoff/integrator.toml`` at the same commit). The source column says what
+was simulated:
+
+* T: transistors, with the integrator extracted from its layout (capacitance only) and the other
+  cells as schematics with estimated wire loads; the controller co-simulated as RTL
+* M: the real-number model, with every parameter from block runs of the same transistors at the
+  same corner, and the noise estimate from ``.noise`` as a seeded jitter
+* E: estimate from ``.noise`` on the same transistors
+* F: the controller through the kit's stock OpenROAD flow, timed at the slow and fast corners with
+  a 5% derate
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 8 15 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Bin, from the end phases' crossings before quantization
+     - 97.67
+     - 97.70
+     - 97.93
+     - ps
+     - 94.8 to 100.6 at typ, 91.8 to 103.6
+     - T
+   * - Time error at the earlier interior phase, after two-point calibration
+     - 0.75
+     - 0.94
+     - 3.79
+     - ps
+     - within 35
+     - T
+   * - Time error at the later interior phase, after two-point calibration
+     - -1.02
+     - -1.02
+     - 3.11
+     - ps
+     - within 35
+     - T
+   * - Spread of code less crossing over four hits
+     - 0.08
+     - 0.14
+     - 0.16
+     - count
+     - at most 0.99
+     - T
+   * - Stretch-factor spread, sigma/mean of 12 mismatch samples
+     - 0.97
+     - 1.15
+     - 1.24
+     - %
+     - at most 3
+     - T
+   * - Differential loop phase margin, integrating
+     - 70.0
+     - 70.2
+     - 73.4
+     - deg
+     - at least 55
+     - T
+   * - Differential loop phase margin, reset closed
+     - 64.9
+     - 65.1
+     - 66.5
+     - deg
+     - at least 55
+     - T
+   * - Common-mode loop phase margin, phases frozen
+     - 89.0
+     - 90.7
+     - 91.9
+     - deg
+     - at least 55
+     - T
+   * - Common-mode loop phase margin, phi2 closed
+     - 79.9
+     - 79.9
+     - 88.0
+     - deg
+     - at least 55
+     - T
+   * - Integrator alone, lowest loop margin
+     - 64.4
+     - 64.6
+     - 65.6
+     - deg
+     - at least 55
+     - T
+   * - OTA DC gain, reset closed and integrating
+     - 53.8, 49.6
+     - 55.0, 53.6
+     - 55.0, 53.6
+     - dB
+     - aim 60
+     - T
+   * - Code of a hit 1 us after power-down release, less its settled code
+     - 0
+     - 0
+     - 0
+     - LSB
+     - within 1
+     - T
+   * - Bias start-up, latest of three starts
+     - 165
+     - 189
+     - 231
+     - ns
+     - at most 500
+     - T
+   * - Power, static plus one conversion at 50 kHz
+     -
+     - 0.329
+     -
+     - mW
+     - at most 1.5 at typ
+     - T
+   * - Power-down current (vdd, vddd, iref)
+     - 1.26
+     - 1.29
+     - 1.84
+     - uA
+     - at most 5
+     - T
+   * - Conversion after 50 us of armed idle, hit-time error from leakage
+     - -0.14
+     - 1.75
+     - 1.75
+     - ps
+     - within 35
+     - T
+   * - INL after calibration, by code density
+     - 0.048
+     - 0.048
+     - 0.070
+     - LSB
+     - at most 1
+     - M
+   * - DNL, by code density
+     - 0.038
+     - 0.038
+     - 0.188
+     - LSB
+     - at most 0.3 at typ (stretch)
+     - M
+   * - Time error rms over 16 phases, quantization and noise included
+     - 29.4
+     - 29.4
+     - 33.7
+     - ps
+     - at most 40 at typ (stretch)
+     - M
+   * - Interpolated time, model against transistors, largest difference of four hits
+     -
+     - 13.9
+     -
+     - ps
+     - at most 24 at typ
+     - M, T
+   * - Stretch factor from the kept charge and the rundown
+     - 63.89
+     - 63.99
+     - 64.20
+     -
+     -
+     - M
+   * - Single-conversion noise at t_int = 12.5 ns
+     - 11.0
+     - 11.2
+     - 12.1
+     - ps rms
+     - plan 9
+     - E
+   * - Controller routing violations
+     -
+     - 0
+     -
+     -
+     - 0
+     - F
+   * - Controller worst setup slack, slow and fast corner
+     - 0.179
+     -
+     - 0.368
+     - ns
+     - at least 0
+     - F
+   * - Controller worst hold slack, slow and fast corner
+     - 0.075
+     -
+     - 0.178
+     - ns
+     - at least 0
+     - F
+   * - Controller size
+     -
+     - 272 cells, 4650 um2
+     -
+     -
+     -
+     - F
+
+The logic bench around the model (``tb/logic_tb.sv``) reports no failed check and no unknown
+output after reset. The figures of the model bench at the three corners, from which the min and
+max above are taken, are INL 0.048, 0.052 and 0.070 LSB, DNL 0.038, 0.040 and 0.188 LSB and rms
+29.4, 33.7 and 29.9 ps at typ, slow_cold and fast_hot.
+
+Conversion
+----------
+
+The sequence runs on the 160 MHz clock (T = 6.25 ns). Times are at typ from the model's block
+runs (``signoff run signoff/interpolator.toml``, model bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Timing
+   * - Wake
+     - pd falls at the first clock edge after pd_req falls; reset is held and the CMFB phases run for 128 cycles
+       (800 ns), then arm rises. A hit 1 us after release converts to its settled code (wake_code).
+   * - Hit
+     - The hit latch sets on the rising edge of hit while arm is high and starts the charge at
+       once. hit_seen follows 400 ps later (641 ps at slow_cold, 291 ps at fast_hot).
+   * - Charge
+     - Lasts from the hit to E2, the second rising clock edge that the controller's hit
+       synchroniser sees after hit_seen. The accepted intervals form a window one period wide,
+       6.64 to 12.89 ns at typ, shifted from (T, 2T] by the skew of the hit path over the clock
+       path (0.39 ns at typ).
+   * - Rundown
+     - run rises at E2 (0.23 ns after the clock pin's edge) and mark is high for the cycle that
+       starts at E2. The comparator fires 29 ns after the output crosses its -16 mV threshold
+       (35 ns at slow_cold, 24 ns at fast_hot); the count stops at the first low of its
+       synchronised output, at least 8 cycles after E2, or at 255 with overflow.
+   * - Clear
+     - valid is high for one cycle with the code, arm falls with it, run falls and reset closes a
+       cycle later, and reset opens with arm rising 16 cycles after that.
+   * - Idle refresh
+     - An armed channel with no hit for 8000 cycles (50 us) drops arm, resets for 16 cycles and
+       re-arms. A hit latched as arm falls is lost.
+
+The raw code is about 64 t_int / T plus a fixed latency of about 10 counts (82 to 146 over the
+window at typ). The hit time is the edge marked by mark less the calibrated interval of the code
+(``scripts/calibrate.py``).
+
+The dead time from a hit to the next arm is t_int + (code + 18) T, 0.84 us on average over the
+window and 1.04 us at the longest code at typ. A non-paralysable dead time tau loses n tau / (1 +
+n tau) of a Poisson rate n, which is 4.0% of hits at 50 kHz (4.9% with the longest dead time).
+
+Power and power-down
+--------------------
+
+The power row counts vdd, vddd and the iref pin as drawn from the 1.2 V supply: the static power
+of the armed channel plus one conversion's energy at 50 kHz. A conversion costs slightly less than
+the same time spent armed, because the CMFB phases stop during it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (transistors, integrator extracted)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Static power while armed (uW)
+     - 330
+     - 210
+     - 530
+   * - Conversion energy beyond idle (pJ)
+     - -4.6
+     - -1.5
+     - -15.1
+   * - Power at 50 kHz (mW, row power at typ only)
+     - 0.329
+     - 0.210
+     - 0.529
+   * - Power-down current, vdd + vddd + iref (uA)
+     - 1.29
+     - 1.26
+     - 1.84
+   * - of which vdd, vddd (uA)
+     - 0.031, 0.002
+     - 0.018, 0.000
+     - 0.48, 0.11
+
+iref keeps flowing in power-down (1.25 uA), because the chip's bias DAC stays on between spills,
+and it is counted in the power-down current. The controller's clock buffer and logic are not in
+these figures. The flow (``flow/``) runs only the slow and fast corners, so it reports no typical
+power of the controller, and none is stated here.
+
+Noise
+-----
+
+ngspice's transient is silent, so the rows see no noise. The single-conversion noise is an
+estimate from ``.noise`` (``doc/noise.rst``): the comparator, the OTA, the bias lines, the I1 and I2
+units over their windows, each mirror gate line as a frozen error over the charge, and reset kT/C,
+referred to hit time at t_int = 12.5 ns. The model bench runs the same ``.noise`` decks at each
+corner and carries the estimate into the model as a seeded Gaussian jitter, the units' and the
+lines' part growing with the charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Noise estimate from ``.noise`` (ps rms at hit time)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Single conversion at t_int = 12.5 ns
+     - 11.2
+     - 11.0
+     - 12.1
+
+The plan's budget is 9 ps rms. The I1 and I2 units alone take 9.5 to 9.7 ps of it, which the
+plan's I1, charge time and unit gm/Id put out of reach; ``doc/noise.rst`` has the analysis and
+three recorded attempts, and the figure stays open in ``signoff/pending``.
+
+Linearity
+---------
+
+The model bench (``signoff run``, bench model) takes every parameter of the model from block runs
+at the same corner: the charge that the integrator keeps at five charge intervals, the drop of
+the rundown over 900 ns, the comparator's threshold and delay at that rundown slope, the hit path,
+the reset's settling, the summing-node leakage, the controller cells' delays and the noise
+estimate. It then converts 65,536 hits spread uniformly over one clock period of hit phase, 64 hits
+spread over one bin at each end phase for the two-point calibration, and 16 phases for the rms
+error. The INL and DNL come from code density (``scripts/density.py``) after the calibration
+(``scripts/calibrate.py``); both include the noise estimate.
+
+The transfer curve and the linearity below are from the model at typ. The INL follows the kept
+charge between the block run's five points, and its worst is under 0.05 LSB.
+
+.. image:: model_transfer.png
+
+.. image:: model_linearity.png
+
+Waveforms
+---------
+
+.. image:: conversion_waveform.png
+
+.. image:: wake_waveform.png
+
+Both waveforms are transistor runs at typ with the integrator extracted (``make plots``). The
+first is the conversion bench's first hit: the charge, the rundown, the comparator's decision
+and the reset that follows. The second is the wake bench: pd is released at 0.3 us, vcm is pushed
+up while the sources come up before the sinks and settles within 0.13 mV by 700 ns after
+release, and the hit at 1 us after release converts to the same code as the settled hit at 4 us.
+
+Layout
+------
+
+.. image:: integrator_layout.png
+
+The integrator is drawn by ``layout/integrator.py`` from the kit's PCells: 80 um x 108.7 um
+(8696 um2), clean in the kit's DRC decks, with 52 devices and 19 ports matched in LVS and 340 fF of
+wiring capacitance (``signoff run signoff/integrator.toml``). Every bench simulates it extracted
+(capacitance only). The input pair is in common centroid with dummies, the two halves mirror
+each other about the vertical centre line, and the summing nodes stay in the lower half, away
+from the phase and reset lines.
+
+Changes from the original design
+--------------------------------
+
+The design starts from the analog clock interpolator of the thesis "A Charge and Time Encoder
+for the Microstrip Sensors of the PANDA Experiment at FAIR" (chapter 4). It charges a capacitor
+through a single-ended cascode from a two-branch current generator (section 4.2), holds the
+level, transfers it to a second capacitor and runs it down with a Wilkinson ADC (sections 4.3
+and 4.4). We keep the two-branch current generator, the time-to-amplitude conversion and the
+Wilkinson rundown, and change the following.
+
+* **Charge into virtual grounds.** The cascode's finite gain and output resistance bend the ramp,
+  and the thesis finds the recharging ramp bending near the baseline at its slow corner (section
+  5.3). At 1.2 V a single-ended cascode has no headroom left. Both currents now flow into the
+  virtual grounds of a fully differential folded-cascode OTA with switched-capacitor common-mode
+  feedback on cap_cmim, so the sources see a drain voltage that moves by millivolts.
+* **One capacitor for both slopes.** The thesis sets its stretch by two capacitors and two
+  currents (C2 = 4 C1 and I1 = 32 I2, section 4.1), with a transfer phase between them. Here the
+  charge and the rundown use the same Cf, so the stretch factor is the ratio of unit devices
+  (64 to 1) and the transfer phase is gone.
+* **Continuous-time comparator.** A band-limited preamplifier with a built-in threshold of about
+  -15 mV replaces the clocked latch, so the analog cells take no clock.
+* **A bin of 97.7 ps.** The specification asks for a 6-bit fine code over one 6.25 ns period,
+  twice the thesis's bin, which halves the rundown for the same ratio of currents.
+* **Power-down and wake-up.** The channel is powered down between spills, with iref kept on and a
+  filtered, bypassed wake-up of the mirror's gate lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Thesis
+     - gleam-stretch
+   * - Ramp linearity
+     - 0.13% fit error of the conversion time against the charge time (section 5.3)
+     - INL 0.05 to 0.07 LSB of 64 codes (model) and time errors within 3.8 ps over a 4.2 ns span after calibration (transistors)
+   * - Amplifier gain, typical
+     - 1250 (62 dB) (section 5.2)
+     - 55.0 dB in reset, 53.6 dB while integrating (stability bench, typ)
+   * - Amplifier gain, slow corner
+     - 860 (58.7 dB) (section 5.2)
+     - 55.0 dB in reset, 49.6 dB while integrating (slow_cold)
+   * - Bin
+     - 48.75 ps (section 4.1)
+     - 97.70 ps at typ (97.67 to 97.93 ps over the corners)
+   * - Power
+     - about 4 mW per channel as a requirement for the whole channel (section 3.6)
+     - 0.329 mW at typ for the interpolator alone, controller not included
+
+Our OTA has less gain than the thesis's amplifier. Because the currents flow into virtual
+grounds and both slopes share one capacitor, the gain sets only how far the summing nodes move,
+and the time errors after calibration stay within a few ps.

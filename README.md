@@ -35,7 +35,8 @@ virtual grounds, their drains move by millivolts rather than by the whole output
 | integrator | Folded-cascode OTA, SC CMFB with a replica reference, two 2 pF cap_cmim, reset transmission gates, phase drivers |
 | comparator | Band-limited resistive preamplifier with a built-in -15 mV threshold, gain stages, output inverter |
 | interpolator | Top cell joining the five, with estimated wire loads |
-| controller | `rtl/controller.sv`, co-simulated through d_cosim and Verilator (`rtl/controller_cosim.v`) |
+| controller | `rtl/controller.sv`, co-simulated through d_cosim and Verilator (`rtl/controller_cosim.v`), and taken through the kit's stock OpenROAD flow (`flow/`) |
+| model | `model/interpolator_model.sv`, a real-number SystemVerilog model of the five cells with the top cell's ports, and `model/channel_model.sv`, the model joined to the controller |
 
 ## Ports of the top cell
 
@@ -55,19 +56,21 @@ hit time is that edge less the calibrated interval of the code.
 ## Results
 
 The integrator is simulated as its extracted layout (capacitance only) in every bench. The other
-cells are schematics with estimated wire loads, and the controller is co-simulated RTL. Every
-figure comes from one run, `signoff run signoff/interpolator.toml -j 5` at commit 3b11549 (the
-circuit of this commit), at typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs)
-and fast_hot (ff, 1.32 V, 85 C, passives bcs). CI repeats every one of them. At typ the
-conversion, wake and idle benches, and 6 of the 12 stretch samples, reached their operating point
-only through ngspice's transient fallback, which signoff notes in its report.
+cells are schematics with estimated wire loads, and the controller is co-simulated RTL. The model
+rows come from the real-number model, whose parameters the model bench takes from block runs of
+the same transistors at the same corner. Every figure comes from one run, `signoff run
+signoff/interpolator.toml -j 7` at commit 2e610d3, at typ (tt, 1.2 V, 25 C), slow_cold (ss,
+1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). CI repeats every one
+of them. At typ the conversion, wake and idle benches, and some of the stretch samples, reached
+their operating point only through ngspice's transient fallback, which signoff notes in its
+report. The datasheet (`doc/datasheet.rst`) has the full table.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
-| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.69 | 97.86 | 97.67 | 2.9 ps (typ), 5.7 ps |
-| time_error_early (ps) | within 35 | 0.70 | 3.16 | 0.59 | 31.8 ps |
-| time_error_late (ps) | within 35 | -1.33 | -2.79 | -0.36 | 32.2 ps |
-| code_spread (count) | at most 0.99 | 0.149 | 0.082 | 0.156 | 0.83 count |
+| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.70 | 97.93 | 97.67 | 2.9 ps (typ), 5.7 ps |
+| time_error_early (ps) | within 35 | 0.94 | 3.79 | 0.75 | 31.2 ps |
+| time_error_late (ps) | within 35 | -1.02 | 3.11 | -0.19 | 31.9 ps |
+| code_spread (count) | at most 0.99 | 0.144 | 0.080 | 0.155 | 0.83 count |
 | stretch_spread, sigma/mean of 12 samples | at most 3% | 1.15% | 1.24% | 0.97% | 1.76 points |
 | pm_differential (deg) | at least 55 | 70.2 | 73.4 | 70.0 | 15.0 |
 | pm_differential_reset (deg) | at least 55 | 65.1 | 66.5 | 64.9 | 9.9 |
@@ -78,26 +81,40 @@ only through ngspice's transient fallback, which signoff notes in its report.
 | power (mW) | at most 1.5, typ only | 0.329 | (0.210) | (0.529) | 1.17 mW |
 | powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.84 | 3.16 uA |
 | idle_drift (ps) | within 35 | 1.75 | -0.14 | 0.84 | 33.3 ps |
+| inl, model (LSB) | at most 1 | 0.048 | 0.052 | 0.070 | 0.93 LSB |
+| model_agreement, model against transistors (ps) | at most 24, typ only | 13.9 | | | 10.1 ps |
+| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.4 | (33.7) | (29.9) | 10.6 ps |
+| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.038 | (0.040) | (0.188) | 0.26 LSB |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
+| flow_violations | 0 | 0 | | | |
+| setup_slow, hold_slow, setup_fast, hold_fast (ns) | at least 0 | 0.179, 0.178, 0.368, 0.075 | | | 0.075 ns |
 
-The model rows (inl, model_agreement, and the stretch rows rms_16_phases and dnl) and the logic
-and flow rows have no bench yet and stand in `signoff/pending`. code_spread and idle_drift are
-rows of our own configuration.
+code_spread and idle_drift are rows of our own configuration. The logic and flow rows run once,
+with no process corner; the flow times its own slow and fast corners.
+
+The model's rms and INL include the noise estimate from `.noise`, which the model carries as a
+seeded jitter. The agreement compares the model's comparator crossings, with the noise off,
+against a transistor conversion of the conversion bench's four hits; the model's block run
+wakes the channel from power-down as the conversion bench does (`doc/design_notes.rst`).
 
 Other figures of the same runs:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | Codes of the four hits in phase order (conversion) | 89, 103, 118, 132 | 88, 102, 117, 131 | 90, 104, 119, 133 |
-| Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.002 |
+| Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.003 |
 | Static power while armed (uW) | 330 | 210 | 530 |
-| Energy of the late conversion beyond idle (pJ) | -4.6 | -1.5 | -15.2 |
+| Energy of the late conversion beyond idle (pJ) | -4.6 | -1.5 | -15.1 |
 | Start-up after pd release, supply step and slow ramp (ns, startup) | 189, 160, 0 | 231, 217, 11 | 165, 118, 0 |
 | vcm at 700 ns after release, less its settled value (mV, wake) | 0.13 | 0.13 | -0.39 |
-| Wake hit less settled hit before quantisation (LSB, wake) | -0.002 | 0.039 | -0.029 |
+| Wake hit less settled hit before quantisation (LSB, wake) | 0.000 | 0.046 | -0.029 |
 | Output common mode from vcm, worst loop state (mV, stability) | -0.34 | -0.63 | -2.31 |
 | OTA gain in reset and while integrating (dB, stability) | 55.0, 53.6 | 55.0, 49.6 | 53.8, 53.2 |
 | Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | -57.9, -57.9 | 11.5, 11.5 | -32.4, -32.2 |
 | Power-down current: vdd, vddd, iref (uA) | 0.031, 0.002, 1.25 | 0.018, 0.000, 1.24 | 0.48, 0.11, 1.26 |
+| Stretch factor from kept charge and rundown (model bench) | 63.99 | 63.89 | 64.20 |
+| Comparator threshold (mV) and delay at the rundown slope (ns), model bench | -16.4, 29.2 | -13.0, 35.4 | -21.3, 24.2 |
+| Noise estimate of a single conversion at t_int = 12.5 ns (ps rms, model bench) | 11.2 | 11.0 | 12.1 |
 
 The leakage at typ is read at the operating point that the transient fallback left, which may not
 be fully settled; sump and sumn agree within 0.02 pA there, and the drift between them is what
@@ -105,12 +122,13 @@ moves the conversion.
 
 The conversion energy is negative because the CMFB phases stop during a conversion, so a
 conversion costs slightly less than the same time spent armed. Power is the armed power plus
-that difference at 50 kHz. A conversion takes about 0.95 us of dead time, which loses 4.6% of
-hits at a 50 kHz Poisson rate.
+that difference at 50 kHz. A conversion holds the channel for t_int + (code + 18) clock cycles,
+0.84 us on average at typ, which loses 4.0% of hits at a 50 kHz Poisson rate.
 
 The integrator alone, on its bias cell and loaded by the comparator (`signoff run
-signoff/integrator.toml`, extracted layout), has a lowest loop margin (row phase_margin, at least
-55 degrees) of 64.6, 65.6 and 64.4 degrees at typ, slow_cold and fast_hot (worst margin 9.4 degrees).
+signoff/integrator.toml` at commit 2e610d3, extracted layout), has a lowest loop margin (row
+phase_margin, at least 55 degrees) of 64.6, 65.6 and 64.4 degrees at typ, slow_cold and fast_hot
+(worst margin 9.4 degrees).
 
 The single-conversion noise is an estimate from `.noise` (doc/noise.rst). The crossings of the
 supply, temperature and process ranges that CI does not run, and a fixed-seed mismatch record of
@@ -145,7 +163,8 @@ reach the switches along the outer edges.
 ## Use
 
 Two commands on a fresh machine (IHP SG13G2 under `$PDK_ROOT`, ngspice 45 with d_cosim,
-Verilator, Icarus Verilog, xschem, KLayout and `signoff` on the path):
+Verilator, Icarus Verilog, xschem, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and `signoff` on the path):
 
 ```
 make demo     # netlists, layout, co-simulation library, then one typical conversion of four hits with its codes
@@ -153,12 +172,14 @@ make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
 Outside CI, `make crossings` and `make mismatch` write doc/crossings.rst, `make layout-png` the
-picture of the layout, and `python3 scripts/noise_budget.py --corner C --run` the noise estimate
-of doc/noise.rst.
+picture of the layout, `make plots` the datasheet's plots (it installs matplotlib into the
+project's venv), and `python3 scripts/noise_budget.py --corner C --run` the noise estimate of
+doc/noise.rst.
 
-`.ci/run` installs what it needs and calls `make check`. On a fresh clone with 8 cores, at
-commit 3396ff9, it took 1082 s (105.5 min of CPU in all). A conversion or wake run takes about
-14 min of CPU, a stability run about 25 s.
+`.ci/run` installs what it needs and calls `make check`. A conversion, wake or agreement run takes
+about 14 min of CPU, a model run about 5 min, the flow about 1.5 min and a stability run about
+25 s. The spec group of `signoff run signoff/interpolator.toml -j 7` took 27 min of wall time at
+commit 2e610d3, on 8 cores shared with two other simulations.
 
 `signoff` is a tool that the project needs. It judges the benches against the locked limits in
 `signoff/interpolator.limits.toml` and `signoff/integrator.limits.toml`, copies of the
@@ -173,11 +194,13 @@ not built yet.
 |---|---|
 | cells/ | xschem schematics and symbols, netlisted by `make` into build/netlist/ |
 | rtl/ | controller and its co-simulation wrapper |
-| tb/ | self-checking controller bench (Icarus), with a reset test |
-| benches/ | ngspice decks of the signoff rows, their includes, measure scripts in measure/, block benches in blocks/ and noise benches in noise/ |
+| model/ | real-number model of the channel, and the model joined to the controller |
+| tb/ | self-checking logic bench around the model with its reset test (Icarus), and the driver of the model bench |
+| flow/ | OpenROAD configuration, SDC and run script of the controller |
+| benches/ | ngspice decks of the signoff rows, their includes, measure scripts in measure/, block benches in blocks/, the model's block runs in model/ and noise benches in noise/ |
 | sweeps/ | configurations of the block benches, the crossings and the noise benches, run outside CI |
 | signoff/ | configuration, locked limits copy, open list |
 | layout/ | KLayout script of the drawn integrator |
-| scripts/ | picture of the layout, crossings and mismatch records, noise budget |
+| scripts/ | model and agreement benches, calibration, code density, plots, picture of the layout, crossings and mismatch records, noise budget |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
-| doc/ | design review table, design notes, noise estimate, crossings record, layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, noise estimate, crossings record, layout picture |
