@@ -8,7 +8,7 @@ counts the stretched interval on the same clock. The raw count gives, after a tw
 calibration, a 6-bit fine code with a 97.7 ps bin. The channel runs from 1.08 to 1.32 V and -20
 to 85 C, converts hits at up to 50 kHz and is powered down between spills.
 
-A hit steers the charge current I1 (about 20 uA on each side) into the virtual grounds of a fully
+A hit steers the charge current I1 (20 uA) into the virtual grounds of a fully
 differential folded-cascode OTA with two 2 pF cap_cmim feedback capacitors. From the second
 clock edge after the hit (E2), the rundown current I2 = I1/64 discharges the same capacitors, and
 the controller counts clock cycles until the comparator fires. Both slopes use the same
@@ -19,14 +19,17 @@ Block diagram
 
 ::
 
-   iref --> mirror --I1, I2--> steering --sump, sumn--> integrator --outp, outn--> comparator --cmp--+
-              ^                  ^    |                    ^                                          |
-   bias ------+------------------+----|--------------------+-------------- vbn --------------+        |
-                                 |    +--hit_seen-------------------------------------------------+   |
-   hit --------------------------+                                                               v   v
-                                 <------------- pd, arm, run, reset, phi1, phi2 -------------- controller
-                                                                                                  |
-                                                                         code, valid, overflow, mark
+               +- vbn vbp vcn vcp vcm +-------------------------+--------------------------+
+               |                      | vcm                     |                          | vbn
+             bias                     v                         v                          v
+   iref ------> mirror --I1, I2--> steering --sump, sumn--> integrator --outp, outn--> comparator
+                                    ^    |                     ^                          |
+   hit -----------------------------+    | hit_seen            | reset, phi1, phi2        | cmp
+                                         v                     | (phases through the      v
+   clk, rst_n, pd_req ----------> controller ------------------+  steering's hold)   controller
+                                         |   pd, arm, run to the steering cell, pd to every cell
+                                         v
+                             code, valid, overflow, mark
 
 The controller (``rtl/controller.sv``) is synthesisable SystemVerilog. It holds the only clock of
 the channel; the analog cells take none, so nothing in them toggles in power-down.
@@ -78,9 +81,12 @@ Electrical characteristics
 
 Conditions are the three corners of the specification: typ (tt, 1.2 V, 25 C), slow_cold (ss,
 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with vddd equal to vdd.
-Min and max are taken over the three corners, typ is the typ corner. Every figure comes from one
-run, ``signoff run signoff/interpolator.toml -j 7`` at commit 2e610d3, except the integrator's own
-margin (``signoff run signoff/integrator.toml`` at the same commit). The source column says what
+Min and max are taken over the three corners, typ is the typ corner. The transistor, flow and
+logic figures come from one run, ``signoff run signoff/interpolator.toml -j 7`` at commit 2e610d3,
+and the integrator's own margin from ``signoff run signoff/integrator.toml`` at the same commit.
+The model figures come from ``signoff sim signoff/interpolator.toml model --corner C`` and
+``signoff sim signoff/interpolator.toml agreement --corner typ`` at commit b59dbdd, which
+shortened the model's block run and left the circuits as they were. The source column says what
 was simulated:
 
 * T: transistors, with the integrator extracted from its layout (capacitance only) and the other
@@ -215,36 +221,36 @@ was simulated:
      - within 35
      - T
    * - INL after calibration, by code density
-     - 0.048
-     - 0.048
-     - 0.070
+     - 0.041
+     - 0.041
+     - 0.082
      - LSB
      - at most 1
      - M
    * - DNL, by code density
-     - 0.038
-     - 0.038
-     - 0.188
+     - 0.035
+     - 0.041
+     - 0.183
      - LSB
      - at most 0.3 at typ (stretch)
      - M
    * - Time error rms over 16 phases, quantization and noise included
      - 29.4
      - 29.4
-     - 33.7
+     - 32.6
      - ps
      - at most 40 at typ (stretch)
      - M
    * - Interpolated time, model against transistors, largest difference of four hits
      -
-     - 13.9
+     - 13.8
      -
      - ps
      - at most 24 at typ
      - M, T
    * - Stretch factor from the kept charge and the rundown
      - 63.89
-     - 63.99
+     - 63.98
      - 64.20
      -
      -
@@ -286,9 +292,10 @@ was simulated:
      - F
 
 The logic bench around the model (``tb/logic_tb.sv``) reports no failed check and no unknown
-output after reset. The figures of the model bench at the three corners, from which the min and
-max above are taken, are INL 0.048, 0.052 and 0.070 LSB, DNL 0.038, 0.040 and 0.188 LSB and rms
-29.4, 33.7 and 29.9 ps at typ, slow_cold and fast_hot.
+output after reset. The model's four crossings lie 5.3, 11.0, 12.0 and 13.8 ps of hit time before
+the transistors' at the conversion bench's four hits, noise off. The figures of the model bench at the three corners, from which the min and
+max above are taken, are INL 0.041, 0.063 and 0.082 LSB, DNL 0.041, 0.035 and 0.183 LSB and rms
+29.4, 32.6 and 30.3 ps at typ, slow_cold and fast_hot.
 
 Conversion
 ----------
@@ -303,8 +310,9 @@ runs (``signoff run signoff/interpolator.toml``, model bench).
    * - Step
      - Timing
    * - Wake
-     - pd falls at the first clock edge after pd_req falls; reset is held and the CMFB phases run for 128 cycles
-       (800 ns), then arm rises. A hit 1 us after release converts to its settled code (wake_code).
+     - pd falls at the first clock edge after pd_req falls. Reset is held and the CMFB phases run
+       for 128 cycles (800 ns), then arm rises. A hit 1 us after release converts to its settled
+       code (wake_code).
    * - Hit
      - The hit latch sets on the rising edge of hit while arm is high and starts the charge at
        once. hit_seen follows 400 ps later (641 ps at slow_cold, 291 ps at fast_hot).
@@ -315,9 +323,10 @@ runs (``signoff run signoff/interpolator.toml``, model bench).
        path (0.39 ns at typ).
    * - Rundown
      - run rises at E2 (0.23 ns after the clock pin's edge) and mark is high for the cycle that
-       starts at E2. The comparator fires 29 ns after the output crosses its -16 mV threshold
-       (35 ns at slow_cold, 24 ns at fast_hot); the count stops at the first low of its
-       synchronised output, at least 8 cycles after E2, or at 255 with overflow.
+       starts at E2. The comparator fires 29 ns after the output crosses its threshold of -16 mV
+       (35 ns and -13 mV at slow_cold, 24 ns and -21 mV at fast_hot). The count stops at the
+       first low of its synchronised output, at least 8 cycles after E2, or at 255 with
+       overflow.
    * - Clear
      - valid is high for one cycle with the code, arm falls with it, run falls and reset closes a
        cycle later, and reset opens with arm rising 16 cycles after that.
@@ -397,9 +406,9 @@ lines' part growing with the charge.
      - 11.0
      - 12.1
 
-The plan's budget is 9 ps rms. The I1 and I2 units alone take 9.5 to 9.7 ps of it, which the
-plan's I1, charge time and unit gm/Id put out of reach; ``doc/noise.rst`` has the analysis and
-three recorded attempts, and the figure stays open in ``signoff/pending``.
+The plan's budget is 9 ps rms. The I1 and I2 units alone give 9.5 to 9.7 ps against their 5 ps
+share, which the plan's I1, charge time and unit gm/Id put out of reach. ``doc/noise.rst`` has the
+analysis and three recorded attempts, and the figure stays open in ``signoff/pending``.
 
 Linearity
 ---------
@@ -414,7 +423,7 @@ error. The INL and DNL come from code density (``scripts/density.py``) after the
 (``scripts/calibrate.py``); both include the noise estimate.
 
 The transfer curve and the linearity below are from the model at typ. The INL follows the kept
-charge between the block run's five points, and its worst is under 0.05 LSB.
+charge between the block run's five points, and its worst is 0.041 LSB.
 
 .. image:: model_transfer.png
 
@@ -427,7 +436,9 @@ Waveforms
 
 .. image:: wake_waveform.png
 
-Both waveforms are transistor runs at typ with the integrator extracted (``make plots``). The
+Both waveforms are transistor runs at typ with the integrator extracted, on the circuits of
+commit 2e610d3. ``make plots`` makes them with ``scripts/plot_transistors.py``, and the two model
+plots above with ``scripts/plot_model.py`` from the model bench's hits at typ. The
 first is the conversion bench's first hit: the charge, the rundown, the comparator's decision
 and the reset that follows. The second is the wake bench: pd is released at 0.3 us, vcm is pushed
 up while the sources come up before the sinks and settles within 0.13 mV by 700 ns after
@@ -480,7 +491,7 @@ Wilkinson rundown, and change the following.
      - gleam-stretch
    * - Ramp linearity
      - 0.13% fit error of the conversion time against the charge time (section 5.3)
-     - INL 0.05 to 0.07 LSB of 64 codes (model) and time errors within 3.8 ps over a 4.2 ns span after calibration (transistors)
+     - INL 0.04 to 0.08 LSB of 64 codes (model) and time errors within 3.8 ps over a 4.2 ns span after calibration (transistors)
    * - Amplifier gain, typical
      - 1250 (62 dB) (section 5.2)
      - 55.0 dB in reset, 53.6 dB while integrating (stability bench, typ)

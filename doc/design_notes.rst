@@ -232,8 +232,9 @@ Model and its benches
   run. Charge and rundown scale together, but the comparator's threshold and delay do not, and
   the model crossed 3.5 to 4.3 ns of rundown (55 to 67 ps of hit time) later than the
   transistors at typ. The charge block run now wakes the channel as the controller does and takes
-  its first charge when the conversion bench takes its first hit. The same four hits then differ
-  by 1.7 to 7.2 ps (worked from the block run's figures, noise off).
+  its first charge when the conversion bench takes its first hit. The four hits now differ by 5.3
+  to 13.8 ps, the model early (``signoff sim signoff/interpolator.toml agreement --corner typ``
+  at commit b59dbdd, noise off).
 * **Drift during the block run.** The same settling drifts the currents by some 0.5% per
   microsecond, and the first charge of a run kept 0.5 to 0.9 mV less than the line through the
   others. Each charge now also records the fall of its own rundown over 40 ns, and its kept level

@@ -58,10 +58,12 @@ hit time is that edge less the calibrated interval of the code.
 The integrator is simulated as its extracted layout (capacitance only) in every bench. The other
 cells are schematics with estimated wire loads, and the controller is co-simulated RTL. The model
 rows come from the real-number model, whose parameters the model bench takes from block runs of
-the same transistors at the same corner. Every figure comes from one run, `signoff run
-signoff/interpolator.toml -j 7` at commit 2e610d3, at typ (tt, 1.2 V, 25 C), slow_cold (ss,
-1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). CI repeats every one
-of them. At typ the conversion, wake and idle benches, and some of the stretch samples, reached
+the same transistors at the same corner. The transistor, logic and flow figures come from one
+run, `signoff run signoff/interpolator.toml -j 7` at commit 2e610d3, at typ (tt, 1.2 V, 25 C),
+slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The
+model figures come from `signoff sim signoff/interpolator.toml model --corner C` and `signoff sim
+signoff/interpolator.toml agreement --corner typ` at commit b59dbdd, which shortened the model's
+block run and left the circuits as they were. CI repeats every one of them. At typ the conversion, wake and idle benches, and some of the stretch samples, reached
 their operating point only through ngspice's transient fallback, which signoff notes in its
 report. The datasheet (`doc/datasheet.rst`) has the full table.
 
@@ -81,10 +83,10 @@ report. The datasheet (`doc/datasheet.rst`) has the full table.
 | power (mW) | at most 1.5, typ only | 0.329 | (0.210) | (0.529) | 1.17 mW |
 | powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.84 | 3.16 uA |
 | idle_drift (ps) | within 35 | 1.75 | -0.14 | 0.84 | 33.3 ps |
-| inl, model (LSB) | at most 1 | 0.048 | 0.052 | 0.070 | 0.93 LSB |
-| model_agreement, model against transistors (ps) | at most 24, typ only | 13.9 | | | 10.1 ps |
-| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.4 | (33.7) | (29.9) | 10.6 ps |
-| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.038 | (0.040) | (0.188) | 0.26 LSB |
+| inl, model (LSB) | at most 1 | 0.041 | 0.063 | 0.082 | 0.92 LSB |
+| model_agreement, model against transistors (ps) | at most 24, typ only | 13.8 | | | 10.2 ps |
+| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.4 | (32.6) | (30.3) | 10.6 ps |
+| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.041 | (0.035) | (0.183) | 0.26 LSB |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
 | flow_violations | 0 | 0 | | | |
 | setup_slow, hold_slow, setup_fast, hold_fast (ns) | at least 0 | 0.179, 0.178, 0.368, 0.075 | | | 0.075 ns |
@@ -112,7 +114,7 @@ Other figures of the same runs:
 | OTA gain in reset and while integrating (dB, stability) | 55.0, 53.6 | 55.0, 49.6 | 53.8, 53.2 |
 | Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | -57.9, -57.9 | 11.5, 11.5 | -32.4, -32.2 |
 | Power-down current: vdd, vddd, iref (uA) | 0.031, 0.002, 1.25 | 0.018, 0.000, 1.24 | 0.48, 0.11, 1.26 |
-| Stretch factor from kept charge and rundown (model bench) | 63.99 | 63.89 | 64.20 |
+| Stretch factor from kept charge and rundown (model bench) | 63.98 | 63.89 | 64.20 |
 | Comparator threshold (mV) and delay at the rundown slope (ns), model bench | -16.4, 29.2 | -13.0, 35.4 | -21.3, 24.2 |
 | Noise estimate of a single conversion at t_int = 12.5 ns (ps rms, model bench) | 11.2 | 11.0 | 12.1 |
 
