@@ -36,12 +36,10 @@ module channel_model (
         if (!$value$plusargs("fixture_params=%s", path)) $fatal(1, "fixture parameters: no +fixture_params=FILE");
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "fixture parameters: cannot open %s", path);
-        while (!$feof(file)) begin
-            found = $fscanf(file, "%s %f\n", name, value);
-            if (found != 2) begin
-                if (!$feof(file)) $fatal(1, "fixture parameters: unreadable line in %s", path);
-                break;
-            end
+        forever begin
+            analog.next_entry(file, found, name, value);
+            if (found == 0) break;
+            if (found < 0) $fatal(1, "fixture parameters: unreadable line in %s", path);
             case (name)
                 "clk_in_ps": clk_in_ps = value;
                 "hit_in_ps": hit_in_ps = value;

@@ -46,7 +46,31 @@ module interpolator_model #(
     int      seed;
     bit      loaded;
 
-    // PARAMETER FILE
+    // PARAMETER FILES
+    // One "name value" entry, past blank lines and comment lines (#): 1 for an entry, 0 at the
+    // end of the file, -1 for a line that does not read. The fixture's loader uses it too.
+    task automatic next_entry(input int file, output int status, output logic [8*40:1] name, output real value);
+        logic [8*400:1] rest;
+        int             found;
+        status = 0;
+        forever begin
+            found = $fscanf(file, "%s", name);
+            if (found != 1) return;
+            if (!comment(name)) break;
+            found = $fgets(rest, file);
+        end
+        found = $fscanf(file, "%f", value);
+        status = found == 1 ? 1 : -1;
+    endtask
+
+    // The scanned word sits right-justified in the vector, so its first character is the
+    // highest byte that is not zero.
+    function automatic bit comment(input logic [8*40:1] word);
+        for (int k = 40; k >= 1; k--)
+            if (word[8 * k -: 8] != 8'd0) return word[8 * k -: 8] == "#";
+        return 1'b0;
+    endfunction
+
     task automatic load(input string path);
         int             file, found, charges, kepts, times, drops;
         logic [8*40:1]  name;               // a vector, since Icarus scans no string variable
@@ -59,12 +83,10 @@ module interpolator_model #(
         seen_ps = -1; unseen_ps = -1; t_ref_ns = -1; threshold_mv = 1e9;
         comparator_ns = -1; cmp_rise_ns = -1; reset_tau_ns = -1; reset_offset_mv = 1e9;
         leak_v_per_s = 1e9; noise_fixed_ps = -1; noise_charge_ps = -1; noise_t_int_ns = -1;
-        while (!$feof(file)) begin
-            found = $fscanf(file, "%s %f\n", name, value);
-            if (found != 2) begin
-                if (!$feof(file)) $fatal(1, "model parameters: unreadable line in %s", path);
-                break;
-            end
+        forever begin
+            next_entry(file, found, name, value);
+            if (found == 0) break;
+            if (found < 0) $fatal(1, "model parameters: unreadable line in %s", path);
             case (name)
                 "seen_ps":          seen_ps = value;
                 "unseen_ps":        unseen_ps = value;

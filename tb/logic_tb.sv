@@ -190,50 +190,21 @@ module logic_tb;
     // WAITS
     // Each wait is bounded, so that a controller that never answers fails the check instead of
     // hanging. It returns 1 ps late, after the edge records have been taken.
-    task automatic await_arm_rise(input int cycles, output bit seen);
-        seen = 1'b0;
-        fork
-            begin @(posedge arm); seen = 1'b1; end
-            #(cycles * PERIOD);
-        join_any
-        disable fork;
-        #1;
-    endtask
+    typedef enum {ARM_RISE, ARM_FALL, RUN_RISE, VALID_RISE, RESET_RISE} edge_t;
 
-    task automatic await_arm_fall(input int cycles, output bit seen);
+    task automatic await_edge(input edge_t which, input int cycles, output bit seen);
         seen = 1'b0;
         fork
-            begin @(negedge arm); seen = 1'b1; end
-            #(cycles * PERIOD);
-        join_any
-        disable fork;
-        #1;
-    endtask
-
-    task automatic await_run_rise(input int cycles, output bit seen);
-        seen = 1'b0;
-        fork
-            begin @(posedge run); seen = 1'b1; end
-            #(cycles * PERIOD);
-        join_any
-        disable fork;
-        #1;
-    endtask
-
-    task automatic await_valid(input int cycles, output bit seen);
-        seen = 1'b0;
-        fork
-            begin @(posedge valid); seen = 1'b1; end
-            #(cycles * PERIOD);
-        join_any
-        disable fork;
-        #1;
-    endtask
-
-    task automatic await_reset_rise(input int cycles, output bit seen);
-        seen = 1'b0;
-        fork
-            begin @(posedge reset); seen = 1'b1; end
+            begin
+                case (which)
+                    ARM_RISE:   @(posedge arm);
+                    ARM_FALL:   @(negedge arm);
+                    RUN_RISE:   @(posedge run);
+                    VALID_RISE: @(posedge valid);
+                    RESET_RISE: @(posedge reset);
+                endcase
+                seen = 1'b1;
+            end
             #(cycles * PERIOD);
         join_any
         disable fork;
@@ -252,7 +223,7 @@ module logic_tb;
 
     task automatic ensure_armed(output bit ready);
         ready = arm === 1'b1;
-        if (!ready) await_arm_rise(WAKE_CYCLES + 40, ready);
+        if (!ready) await_edge(ARM_RISE, WAKE_CYCLES + 40, ready);
         if (!ready) fail("channel not armed for the next hit");
     endtask
 
@@ -313,7 +284,7 @@ module logic_tb;
         end
 
         // Charge end
-        await_run_rise(4, seen);
+        await_edge(RUN_RISE, 4, seen);
         check(seen && near(run_rise, run_due),
               $sformatf("charge ends at the second edge: run at %.3f ns, E2 at the run pin %.3f ns", run_rise / 1000.0, run_due / 1000.0));
         if (extra == HIT_IN_RUNDOWN) begin
@@ -326,7 +297,7 @@ module logic_tb;
         end
 
         // Result
-        await_valid(300, seen);
+        await_edge(VALID_RISE, 300, seen);
         if (!seen) begin
             fail("conversion ends within 300 cycles");
             if (extra == FORCED_HIGH) release dut.analog.cmp;
@@ -355,7 +326,7 @@ module logic_tb;
         if (extra == POWER_DOWN) check(pd === 1'b0, "pd waits for the conversion");
 
         // Clear
-        await_arm_fall(2, seen);
+        await_edge(ARM_FALL, 2, seen);
         check(seen && near(arm_fall, valid_rise + out_ps), "arm falls with valid");
         fork
             begin @(negedge run); end
@@ -378,7 +349,7 @@ module logic_tb;
             check(valid_count == valids_before + 1, "one valid per conversion");
             return;
         end
-        await_arm_rise(RESET_CYCLES + 4, seen);
+        await_edge(ARM_RISE, RESET_CYCLES + 4, seen);
         check(seen && near(arm_rise - run_fall, RESET_CYCLES * PERIOD), "reset lasts 16 cycles");
         check(seen && near(reset_fall, arm_rise), "reset open while armed");
         check(valid_count == valids_before + 1, "one valid per conversion");
@@ -429,7 +400,7 @@ module logic_tb;
         in_wake = 1'b1;
         phi1_count = 0;
         phi2_count = 0;
-        await_arm_rise(WAKE_CYCLES + 4, seen);
+        await_edge(ARM_RISE, WAKE_CYCLES + 4, seen);
         in_wake = 1'b0;
         check(seen && near(arm_rise - pd_fall, WAKE_CYCLES * PERIOD), "wake lasts 128 cycles");
         check(phi1_count >= 15 && phi2_count >= 15, "phases run in wake");
@@ -466,7 +437,7 @@ module logic_tb;
         pd_due = logic_edge_after(release_time) + 2 * PERIOD + out_ps;
         await_pd_change(1'b0, 6, seen);
         check(seen && near(pd_fall, pd_due), $sformatf("logic leaves reset two edges after rst_n (rst_n rose %.0f ps from an edge)", offset_ps));
-        await_arm_rise(WAKE_CYCLES + 4, seen);
+        await_edge(ARM_RISE, WAKE_CYCLES + 4, seen);
         check(seen && near(arm_rise - pd_fall, WAKE_CYCLES * PERIOD), "wake lasts 128 cycles");
         convert(PERIOD + skew_ps + PERIOD / 3, PLAIN);
     endtask
@@ -550,11 +521,11 @@ module logic_tb;
         // IDLE REFRESH
         ensure_armed(seen);
         idle_start = arm_rise;
-        await_arm_fall(REFRESH_CYCLES + 100, seen);
+        await_edge(ARM_FALL, REFRESH_CYCLES + 100, seen);
         check(seen && near(arm_fall - idle_start, REFRESH_CYCLES * PERIOD),
               $sformatf("idle refresh every 8000 cycles: arm high for %.1f cycles", (seen ? arm_fall - idle_start : $realtime - idle_start) / PERIOD));
         if (seen) begin
-            await_arm_rise(RESET_CYCLES + 4, seen);
+            await_edge(ARM_RISE, RESET_CYCLES + 4, seen);
             check(seen && near(reset_rise - arm_fall, PERIOD) && near(reset_fall - reset_rise, RESET_CYCLES * PERIOD),
                   "reset lasts 16 cycles");
             #1;
@@ -569,7 +540,7 @@ module logic_tb;
         reset_round($realtime + 20 * PERIOD + 333.0, -40.0);
 
         place_hit(1.5 * PERIOD + skew_ps);
-        await_run_rise(4, seen);
+        await_edge(RUN_RISE, 4, seen);
         reset_round($realtime + 30 * PERIOD + 1111.0, -10.0);
 
         pd_req = 1'b1;
@@ -580,7 +551,7 @@ module logic_tb;
         reset_round($realtime + 50 * PERIOD + 2222.0, 10.0);
 
         place_hit(1.5 * PERIOD + skew_ps);
-        await_reset_rise(300, seen);
+        await_edge(RESET_RISE, 300, seen);
         reset_round($realtime + 5 * PERIOD + 555.0, 40.0);
 
         reset_round($realtime + 7 * PERIOD + 4321.0, PERIOD / 4);

@@ -17,14 +17,11 @@ class BenchError(Exception):
     pass
 
 
-def without_comments(source, target):
-    """Copy a parameter file without its comment lines, which the model's loaders cannot read."""
+def readable(path):
     try:
-        lines = source.read_text().splitlines()
+        path.read_text()
     except OSError as error:
-        raise BenchError(f"cannot read {source}: {error.strerror}") from None
-    kept = [line for line in lines if line.strip() and not line.lstrip().startswith("#")]
-    target.write_text("\n".join(kept) + "\n")
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
 
 
 def figures(text):
@@ -57,10 +54,8 @@ def run(command, limit, what):
 
 def bench(controller, channel, fixture, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    channel_copy = folder / "logic_channel.txt"
-    fixture_copy = folder / "logic_fixture.txt"
-    without_comments(channel, channel_copy)
-    without_comments(fixture, fixture_copy)
+    readable(channel)
+    readable(fixture)
 
     # COMPILE
     binary = folder / "logic_tb.vvp"
@@ -70,7 +65,7 @@ def bench(controller, channel, fixture, folder):
         raise BenchError(f"iverilog failed:\n{done.stdout}{done.stderr}")
 
     # RUN
-    done = run(["vvp", "-n", str(binary), f"+model_params={channel_copy}", f"+fixture_params={fixture_copy}"],
+    done = run(["vvp", "-n", str(binary), f"+model_params={channel}", f"+fixture_params={fixture}"],
                RUN_LIMIT_S, "finish")
     (folder / "logic.log").write_text(done.stdout + done.stderr)
     print(done.stdout, end="")

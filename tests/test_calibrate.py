@@ -10,15 +10,7 @@ CASES = ROOT / "tests/cases/calibration"
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(CASES))
 import calibrate  # noqa: E402
-from make_hits import BIN_PS, LATENCY, START_PS, Quantizer, write_hits  # noqa: E402
-
-
-def printed(text):
-    figures = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return figures
+from make_hits import BIN_PS, LATENCY, START_PS, Quantizer, printed, write_hits  # noqa: E402
 
 
 def run_script(*args):

@@ -10,19 +10,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(CASES))
 import calibrate  # noqa: E402
 import density  # noqa: E402
-from make_hits import DENSITY_HITS, Quantizer, bump, step, write_hits  # noqa: E402
+from make_hits import DENSITY_HITS, Quantizer, bump, printed, step, write_hits  # noqa: E402
 
 # Bow at the low codes and a narrow code at the high ones, then a wide code low and the bow high.
 LOW_WORST = {**bump(88, 100, 0.5), **step(116, -0.3)}
 HIGH_WORST = {**step(92, 0.3), **bump(110, 122, -0.5)}
-
-
-def printed(text):
-    figures = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def density_file(tmp_path, quantizer, hits=DENSITY_HITS, extra=()):

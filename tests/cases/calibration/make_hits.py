@@ -65,3 +65,12 @@ def write_hits(path, hits):
     lines += [f"{name},{t_int!r},{crossing!r},{code},{overflow}" for name, t_int, crossing, code, overflow in hits]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def printed(text):
+    """The 'name = value' lines of a script's output."""
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
