@@ -1,21 +1,24 @@
-gleam-stretch conversion of four hits, whole channel with the co-simulated controller
+gleam-stretch conversion of five hits on a settled channel, whole channel with the co-simulated controller
 .include ../build/netlist/interpolator.spice
 .include controller.inc
 .include bias_dac.inc
 
 * TIMING
-* The clock's rising edges cross half supply at t0 + n*tclk. E2 of hit k is edge n_k.
-* The CMFB phase counter repeats every 8 cycles, so the four charges see phi2 closed, phi1
-* rising at E1, phi1 closed, and phi1 opening at E1.
+* The clock's rising edges cross half supply at t0 + n*tclk. E2 of hit k is edge n_k. The CMFB
+* phase counter repeats every 8 cycles, so the first four charges see phi2 closed, phi1 rising at
+* E1, phi1 closed, and phi1 opening at E1. The fifth repeats the first hit's interval and phase
+* state 4 us later, which gives the drift of the crossing offset.
 .param tclk=6.25n t0=2n
-.param n1=160 n2=322 n3=484 n4=645
-.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk}
+.param n1=160 n2=322 n3=484 n4=645 n5=800
+.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk} e2_5={t0+n5*tclk}
 
-* End phases 1 ns inside the range, interior ones near a third and two thirds of the span.
+* End phases 1 ns inside the range, interior ones near a third and two thirds of the span. The
+* hits are not in the order of their intervals, so that a slow drift cannot pass for a gain.
 * The small offsets put each typical comparator crossing mid-way between clock edges.
 .param tint_early=7.277n tint_lower=8.652n tint_upper=10.121n tint_late=11.492n
-.param th1={e2_1-tint_early} th2={e2_2-tint_lower} th3={e2_3-tint_upper} th4={e2_4-tint_late}
-.param tstop={e2_4+1.0u}
+.param th1={e2_1-tint_lower} th2={e2_2-tint_early} th3={e2_3-tint_late} th4={e2_4-tint_upper}
+.param th5={e2_5-tint_lower}
+.param tstop={e2_5+0.8u}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -33,7 +36,8 @@ rclk clk_source clk 50
 vhit hit_source 0 pwl(0 0 {th1-50p} 0 {th1+50p} {vddd} {th1+20n} {vddd} {th1+20.1n} 0
 + {th2-50p} 0 {th2+50p} {vddd} {th2+20n} {vddd} {th2+20.1n} 0
 + {th3-50p} 0 {th3+50p} {vddd} {th3+20n} {vddd} {th3+20.1n} 0
-+ {th4-50p} 0 {th4+50p} {vddd} {th4+20n} {vddd} {th4+20.1n} 0)
++ {th4-50p} 0 {th4+50p} {vddd} {th4+20n} {vddd} {th4+20.1n} 0
++ {th5-50p} 0 {th5+50p} {vddd} {th5+20n} {vddd} {th5+20.1n} 0)
 rhit hit_source hit 2k
 * rst_n is released before the first clock edge, so the logic leaves its reset synchroniser
 * at the second edge and acts from the third, as the placement of the hits assumes.
@@ -41,14 +45,26 @@ vrst rst_n 0 pwl(0 0 1n 0 1.1n {vddd})
 vpdreq pd_req 0 0
 
 * CHANNEL
+* The channel never powers down. Its pd pin is held low as a standard-cell output would hold
+* it, so the transient starts from the armed channel's converged operating point, and the
+* controller's pd output drives only a load.
+vpd_hold pd_hold 0 0
+rpd_hold pd_hold pd 2k
+cpd_logic pd_logic 0 10f
 xdut vdd 0 vddd iref hit hit_seen cmp pd arm run reset phi1 phi2 interpolator
-xctl clk rst_n pd_req hit_seen cmp pd arm run reset phi1 phi2 mark valid overflow
+xctl clk rst_n pd_req hit_seen cmp pd_logic arm run reset phi1 phi2 mark valid overflow
 + c7 c6 c5 c4 c3 c2 c1 c0 vlogic controller_bench
+
+* The controller's outputs are all low at the operating point, so reset and the CMFB phases are
+* open and the integrator's outputs, summing nodes and CMFB node see only capacitors. .ic holds
+* them near their settled levels for the operating point, and the reset and phases of the
+* controller's wake sequence settle them before the first hit.
+.ic v(xdut.outp)=0.55 v(xdut.outn)=0.55 v(xdut.sump)=0.55 v(xdut.sumn)=0.55 v(xdut.cmfb)=0.37
 
 * Code lines as one number, read as valid falls
 bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7))/{vddd}
 
-.save v(clk) v(hit) v(run) v(cmp) v(reset) v(arm) v(valid) v(code)
+.save v(clk) v(hit) v(run) v(cmp) v(reset) v(arm) v(valid) v(code) v(xctl.clk_buf) v(xctl.cmp_buf)
 + v(xdut.outp) v(xdut.outn) i(vdd) i(vddd) i(viref)
 .tran 0.5n {tstop}
 
@@ -65,8 +81,8 @@ bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c
 .meas tran idle_vdd avg i(vdd) from={e2_1-150n} to={e2_1-50n}
 .meas tran idle_vddd avg i(vddd) from={e2_1-150n} to={e2_1-50n}
 .meas tran idle_iref avg i(viref) from={e2_1-150n} to={e2_1-50n}
-.meas tran charge_vdd integ i(vdd) from={th4-10n} to={th4+990n}
-.meas tran charge_vddd integ i(vddd) from={th4-10n} to={th4+990n}
+.meas tran charge_vdd integ i(vdd) from={th3-10n} to={th3+990n}
+.meas tran charge_vddd integ i(vddd) from={th3-10n} to={th3+990n}
 .meas tran static_uw param='-(idle_vdd*vdd+idle_vddd*vddd+idle_iref*vdd)*1e6+0*window_after_arm_ns'
 .meas tran conversion_pj param='-((charge_vdd-idle_vdd*1u)*vdd+(charge_vddd-idle_vddd*1u)*vddd)*1e12'
 .meas tran power_mw param='(static_uw*1e-6+conversion_pj*1e-12*50e3)*1e3'

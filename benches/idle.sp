@@ -53,16 +53,15 @@ xwire_vcm vcm 0 cparasitic C=30f
 chit_seen hit_seen 0 10f
 
 * LEAKAGE
-* At the operating point, switches of the bench join the outputs to the summing nodes and
-* cmfb to its settled value, as the 1 GH paths of the stability bench do, so that vleak_p and
-* vleak_n carry the leakage of each summing node. They open 1 ps into the transient.
-vfixture fixture 0 pwl(0 1 1p 0)
-.model fixture sw vt=0.5 vh=0 ron=1 roff=1e15
-sleak_p outn feed_p fixture 0 fixture
+* At the operating point, 1 GH paths join the outputs to the summing nodes and cmfb to its
+* settled value, as in the stability bench, so that vleak_p and vleak_n carry the leakage of each
+* summing node. In the transient each path keeps that current, which the preset drift below
+* stands in for.
+lsum_p outn feed_p 1G
 vleak_p feed_p sump 0
-sleak_n outp feed_n fixture 0 fixture
+lsum_n outp feed_n 1G
 vleak_n feed_n sumn 0
-scm cmfb cm_settled fixture 0 fixture
+lcm cmfb cm_settled 1G
 bcm cm_settled 0 v = (v(outp)+v(outn))/2 - v(vcm) + v(xintegrator.cmref)
 
 * IDLE DRIFT

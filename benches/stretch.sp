@@ -53,6 +53,10 @@ vmeter_i2n i2n i2n_source 0
 xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1_gated phi2_gated integrator
 xcomparator vdd 0 pd vbn outp outn cmp comparator
 
+* The phases start open, so the CMFB node sees only capacitors at the operating point. .ic holds
+* it near its settled level there, and the phases that run with reset held settle it.
+.ic v(cmfb)=0.37
+
 * WIRE LOADS AND SYNCHRONISER INPUT
 xwire_outp outp 0 cparasitic C=15f
 xwire_outn outn 0 cparasitic C=15f

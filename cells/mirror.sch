@@ -56,10 +56,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 1480 0 0 {name=M39 l=7u w=1.25u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 1200 0 0 {name=M40 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 1340 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1250 1340 0 0 {name=C1 model=cap_cmim w=16.5u l=16.5u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1340 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1340 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=M42 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1340 0 0 {name=M43 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=M44 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1340 0 0 {name=M45 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {low density, sets feeder VDS} 40 696 0 0 0.2 0.2 {}
 T {4 units of 8.75 um2} 40 836 0 0 0.2 0.2 {}
 T {16 units of 4.5 um2} 440 136 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ T {pd series switch} 940 556 0 0 0.2 0.2 {}
 T {4 cascode fingers} 940 696 0 0 0.2 0.2 {}
 T {4 units, 1.25 uA} 940 836 0 0 0.2 0.2 {}
 T {pull-down in pd} 1140 596 0 0 0.2 0.2 {}
-T {32 units, 10 uA: sinks up by 500 ns} 1390 136 0 0 0.2 0.2 {}
+T {32 units, 10 uA: sinks up by 500 ns; on the diode line, outside the filter's leakage} 1390 136 0 0 0.2 0.2 {}
 T {32 cascode fingers} 1390 276 0 0 0.2 0.2 {}
 T {PMOS half, ncasc near 0.65 V cold} 1390 460 0 0 0.2 0.2 {}
 T {pd series switch, NMOS half} 1710 416 0 0 0.2 0.2 {}
@@ -104,10 +104,10 @@ T {one unit, 0.31 uA, alive in pd} 440 1516 0 0 0.2 0.2 {}
 T {copy, charges C1 up to vdd} 690 1236 0 0 0.2 0.2 {}
 T {holds the timer low in pd} 690 1376 0 0 0.2 0.2 {}
 T {0.41 pF, opens the bypass 0.63 to 0.68 us after pd falls} 1290 1376 0 0 0.2 0.2 {}
-T {minimum L, so the operating point converges} 1740 1236 0 0 0.2 0.2 {}
-T {minimum L inverter} 1740 1376 0 0 0.2 0.2 {}
-T {minimum L inverter} 2240 1236 0 0 0.2 0.2 {}
-T {minimum L inverter} 2240 1376 0 0 0.2 0.2 {}
+T {long L: slow edges, so the switch charge goes to the diodes} 1740 1236 0 0 0.2 0.2 {}
+T {long L inverter} 1740 1376 0 0 0.2 0.2 {}
+T {long L inverter} 2240 1236 0 0 0.2 0.2 {}
+T {long L inverter} 2240 1376 0 0 0.2 0.2 {}
 T {PMOS DIODE} 300 -60 0 0 0.3 0.3 {layer=4}
 T {PMOS CASCODE BIAS} 800 -60 0 0 0.3 0.3 {layer=4}
 T {NMOS OUTPUT LINE FROM A PMOS COPY} 1290 -60 0 0 0.3 0.3 {layer=4}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 880 660 0 0 {name=l15 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 880 800 0 0 {name=l16 sig_type=std_logic lab=ngate}
 C {lab_wire.sym} 1020 450 0 0 {name=l17 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 1080 560 0 0 {name=l18 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1330 100 0 0 {name=l19 sig_type=std_logic lab=pgate_filtered}
+C {lab_pin.sym} 1330 100 0 0 {name=l19 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1330 240 0 0 {name=l20 sig_type=std_logic lab=pcasc}
 C {lab_wire.sym} 1370 170 0 1 {name=l21 sig_type=std_logic lab=nline_mid}
 C {lab_wire.sym} 1470 320 0 0 {name=l22 sig_type=std_logic lab=nline_high}

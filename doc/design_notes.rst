@@ -52,6 +52,44 @@ Mirror
   vcm 0.44 / -0.33, 0.13 / -0.39, 0.36 / -0.43 and -1.26 / 0.15 mV off at 700 ns. The timer is
   0.41 pF: the bypass opens 0.63 to 0.68 us after pd falls, after the PMOS gate line has settled
   at 600 ns and early enough that vcm is back by 700 ns.
+* **Currents 1 to 2% high for microseconds after a wake-up.** A bench of bias and mirror woken
+  beside a twin that never powered down (``benches/wake_settle.sp``, outputs held at each bias
+  cell's own vcm) put the PMOS currents 1.18, 1.49 and 1.14% and the NMOS ones 1.13, 0.60 and
+  1.90% above the twin's at 1 us after release (typ, slow_cold, fast_hot), still 0.9% at 4 us
+  at typ. Three causes add up:
+
+  - The filter resistors carry the gate leakage of the units, which offsets each filtered line
+    from its diode in the settled channel. In the twin the PMOS line sits 0.81, 0.50 and
+    1.35 mV above pgate, and the sinks' line 0.14, 0.06 and 0.33 mV below ngate_out. The bypass
+    shorts the resistor, so a woken line starts from the diode and takes the offset on only
+    with the filter's own time constant (5 to 9 us). The offset scales with the gate area on
+    the line and with R, and it is the same on I1 and I2.
+  - The sinks' feeder (M18) took its gate from the filtered PMOS line, so the sinks' diode
+    inherited every error of that line, 0.96 mV of ngate_out at typ and 1.78 mV at fast_hot
+    50 ns before the bypass opened.
+  - The bypass opened with minimum-length inverters, and the fast edge left 0.3 to 0.4 mV of
+    switch charge on the PMOS line at slow_cold.
+
+  We tried three changes, each with the woken-and-twin bench at the three corners. (1) M18 takes
+  its gate from pgate, ahead of the filter. Its 144 um2 of gate leave the filtered line, whose
+  offset falls to 0.54, 0.33 and 0.90 mV, and the sinks no longer follow the PMOS line. The
+  worst error became 0.66, 1.41 and 0.25%. (2) The bypass inverters are 0.5 um x 8 um, so the
+  switches open over tens of nanoseconds and their charge flows back to the diodes. The worst
+  error became 0.29, 1.09 and 0.59%. Opening the bypass later as well (0.54 pF timer, 0.80 to
+  0.91 us) gave 0.11, 0.87 and 0.48%, but at slow_cold it opens 90 ns before the wake hit, so
+  the timer stays at 0.41 pF. (3) A quarter of each filter resistor with 4 pF of cap_cmim on
+  each line quarters the offset at the same time constant. The 5 uA feeder then cannot charge
+  the extra capacitance within the bypass window, and the currents were 18 to 86% off at 1 us.
+  Changes (1) and (2) are kept.
+
+  What remains is the leakage offset, which no bypass can carry through a power-down: the
+  offset is I_leak R and the settling is R C, so meeting 0.1% (77 uV of PMOS line at the units'
+  gm/Id of 13) needs R a tenth to an eighteenth of today's. With the gates alone as C the
+  filter would then cut the line noise at 0.5 to 0.9 us instead of 9 us, and the gate-line
+  noise that the filter removed (13 to 14 ps in the first cut) would return in part. Keeping
+  the time constant needs 20 to 40 pF of capacitor on each line, more area than the integrator,
+  and a larger wake current to charge it. The row ``wake_settle`` stays open at 0.29, 1.09 and
+  0.59% (``signoff sim signoff/interpolator.toml wake_settle --corner C``, schematic).
 * **I1n output resistance.** The sinks reach only about 3.7 MOhm, because the NMOS model keeps a
   high output conductance even at 7 um. The ratio is unaffected, since every sink shares one
   drain voltage at the virtual ground.
@@ -208,6 +246,27 @@ Benches
   takes 23 to 27 s at the three corners, and the margins agree with the eight-copy deck to
   0.01 degree (``signoff sim signoff/interpolator.toml stability --corner C``, integrator
   extracted).
+* **Benches converted on a channel that had not settled.** The conversion bench woke the channel
+  from power-down 1 us before its first hit, and the wake bench took its settled code 4 us after
+  release, both inside the tens of microseconds that the filtered lines need. The conversion
+  bench now holds the channel's pd pin low, so it starts settled from its operating point, and
+  the wake bench compares its hit with the same hit on the same channel held awake, in a second
+  deck run beside it (``scripts/wake_bench.py``).
+* **Operating points through the transient fallback.** Every controller output is low at the
+  operating point, so reset and the CMFB phases are open and the integrator's outputs, summing
+  nodes and CMFB node see only capacitors. ngspice fell back to its transient operating point in
+  the conversion, wake, stretch and idle benches. 1 GH paths from the outputs to the summing
+  nodes, as in the stability bench, made the operating point converge, but a 1 GH inductor puts
+  L/dt of about 2e19 into the matrix at the first time step, and the wake deck then stopped with
+  "timestep too small" at its initial time point, depending on element order and stop time. The
+  conversion, wake and stretch benches now hold those nodes with ``.ic`` near their settled
+  levels for the operating point, and the wake sequence's reset and phases settle them before
+  the first hit. The idle bench keeps its 1 GH paths, since it reads the leakage from their DC
+  current, and runs without the controller. No bench now reports the fallback.
+* **A second co-simulated controller in one deck.** A twin channel with its own controller in
+  the same deck failed its operating point and then crashed ngspice during the transient
+  fallback, with either one shared or two separate co-simulation libraries. The settled run of
+  the wake bench is a second deck instead.
 * **Shunt current counted as leakage.** The idle bench first set ``rshunt=1e10``, as the
   stability bench does, and read 57 pA of the shunt as summing-node leakage. It keeps the
   configuration's 1e12 (0.6 pA at vcm).

@@ -45,13 +45,10 @@ ARCHITECTURE_BOUNDS = {
 
 # MISMATCH RECORD
 MISMATCH_BENCH = "conversion"
-MISMATCH_FIGURES = ["error_early_ps", "error_late_ps", "bin_ps", "code_spread"]
+MISMATCH_FIGURES = ["error_early_ps", "error_late_ps", "bin_ps", "code_outside"]
 MISMATCH_CONFIG = "signoff/interpolator.toml"
 MISMATCH_CORNERS = ["typ", "slow_cold"]
 MISMATCH_SAMPLES = 8
-MISMATCH_BELOW = {
-    "conversion.code_spread": (1, "architecture, Benches and rows: code less crossing spreads by less than one count"),
-}
 
 
 @dataclass
@@ -486,10 +483,7 @@ def sample_row(point, bounds):
 
 
 def mismatch_bounds(rows, corner):
-    bounds = row_bounds(rows, corner)
-    for figure, (high, source) in MISMATCH_BELOW.items():
-        bounds.setdefault(figure, []).append(Bound(None, high, source, below=True))
-    return bounds
+    return row_bounds(rows, corner)
 
 
 def mismatch_section(config_path, runs, samples, corners):

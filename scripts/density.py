@@ -38,10 +38,12 @@ def density(records, calibration):
     if not high > low:
         raise HitsError(f"density hits all have t_int {low:.6g} ps")
 
-    # Inner codes only, because the end codes are partly outside the window of hit phases.
+    # Inner codes are those whose calibrated span lies wholly inside the window of hit intervals.
+    # A noisy hit can land a code beyond the window, so the extremes of the codes seen would let
+    # a code that the window cuts count as whole.
     count = Counter(hit.code for hit in hits)
-    lowest, highest = min(count), max(count)
-    codes = list(range(lowest + 1, highest))
+    codes = [code for code in range(256)
+             if calibration.transition(code) >= low and calibration.transition(code + 1) <= high]
     if len(codes) < LEAST_INNER_CODES:
         raise HitsError(f"density set has {len(codes)} inner codes, at least {LEAST_INNER_CODES} needed")
     inner = sum(count[code] for code in codes)
@@ -49,11 +51,11 @@ def density(records, calibration):
         raise HitsError(f"density set has {inner / len(codes):.3g} hits per inner code, "
                         f"at least {LEAST_HITS_PER_CODE} needed")
 
+    # Each transition from the share of hits below it, with the hits spread evenly over the window
     transition = {}
-    below = count[lowest]
-    for code in range(lowest + 1, highest + 1):
+    for code in range(codes[0], codes[-1] + 2):
+        below = sum(number for seen, number in count.items() if seen < code)
         transition[code] = low + (high - low) * below / total
-        below += count[code]
 
     bin_ps = calibration.bin_ps
     inl = [(transition[code] - calibration.transition(code)) / bin_ps for code in codes]

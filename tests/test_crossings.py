@@ -227,12 +227,12 @@ def test_mismatch_bin_at_slow_cold_takes_only_the_row_of_every_corner(tmp_path):
     assert any("This record is partial" in line for line in lines)
 
 
-def test_mismatch_code_spread_of_one_count_misses(tmp_path):
-    said = "conversion typ mismatch: code_spread=0.55..1"
+def test_mismatch_code_outside_its_window_misses(tmp_path):
+    said = "conversion typ mismatch: code_outside=0..0.4"
     run = mismatch_run(tmp_path, "typ", ["crossings_conversion_spread.log", "crossings_conversion_met.log"], said)
     lines, trouble = crossings.mismatch_section("signoff/interpolator.toml", [run], 2, ["typ"])
     rows = mismatch_table(lines)
-    assert rows["sample 1"] == ["1.5", "-2", "97.7", "1 missed", "missed code_spread"]
+    assert rows["sample 1"] == ["1.5", "-2", "97.7", "0.4 missed", "missed code_outside"]
     assert rows["sample 2"][-1] == "met"
     assert trouble == 1
 

@@ -219,59 +219,165 @@ def test_startup_missing_column_fails():
 
 # CONVERSION
 
-def conversion_run(root, tmp_path, **changes):
+# Lines of tests/cases/conversion_signals.sp, hits in time order: lower, early, late, upper, lower
+TINT_NS = [8.652, 7.277, 11.492, 10.121, 8.652]
+CROSSING = [101.6, 87.5, 130.5, 116.6, 101.7]
+CODES = [103, 89, 132, 118, 103]
+CODE_NAMES = ["code_lower", "code_early", "code_late", "code_upper", "code_repeat"]
+# The buffered lines are 100 ps ramps, so they pass 0.55 vddd rising and 0.45 vddd falling 5 ps
+# after their middle.
+CLK_PATH_PS, CMP_PATH_PS = 65, 140
+PERIOD_PS = 6250
+CODE_MARGIN = 0.01
+
+
+def conversion_run(root, tmp_path, drop=(), **changes):
     deck = (root / "tests/cases/conversion_signals.sp").read_text()
     deck = deck.replace(".include CONVERSION_CODES", f".include {root / 'benches/conversion_codes.inc'}")
     for name, value in changes.items():
         deck, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", deck, count=1)
         assert count == 1, name
+    for pattern in drop:
+        lines = deck.split("\n")
+        kept = [line for line in lines if not re.search(pattern, line)]
+        assert len(kept) < len(lines), pattern
+        deck = "\n".join(kept)
     (tmp_path / "conversion.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=tmp_path, capture_output=True, text=True,
                           timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M))
     found["log"] = done.stdout + done.stderr
+    found["measures"] = "\n".join(line for line in (root / "benches/conversion_codes.inc").read_text().split("\n")
+                                  if not line.startswith("*"))
     return found
+
+
+def known_figures(tint=TINT_NS, x=CROSSING, codes=CODES, cmp_path=CMP_PATH_PS, clk_path=CLK_PATH_PS):
+    bin_ps = (tint[2] - tint[1]) * 1e3 / (x[2] - x[1])
+    delay = (cmp_path - clk_path) / PERIOD_PS
+    values = [code - crossing - delay - 1 for code, crossing in zip(codes, x)]
+    return {
+        "bin_ps": bin_ps,
+        "error_early_ps": (x[0] - x[1]) * bin_ps - (tint[0] - tint[1]) * 1e3,
+        "error_late_ps": (x[3] - x[1]) * bin_ps - (tint[3] - tint[1]) * 1e3,
+        "drift_ps": (x[4] - x[0]) * bin_ps - (tint[4] - tint[0]) * 1e3,
+        **{f"code_value_{k + 1}": value for k, value in enumerate(values)},
+        "code_outside": max(0.0, max(abs(value - 0.5) for value in values) - 0.5 - CODE_MARGIN),
+    }
+
+
+def check_figures(found, expected):
+    tolerance = {"bin_ps": 0.05, "error_early_ps": 0.5, "error_late_ps": 0.5, "drift_ps": 0.5}
+    for name, value in expected.items():
+        assert float(found[name]) == pytest.approx(value, abs=tolerance.get(name, 1e-3)), name
+
+
+def voided(found, name):
+    """The measure found nothing and another measure uses it, which voids a signoff run."""
+    failed = found.get(name) == "failed" or re.search(rf"^Error: measure\s+{name}\s", found["log"], re.M)
+    return bool(failed) and len(re.findall(rf"(?<![\w.]){name}\b", found["measures"])) > 1
+
+
+def stuck(codes, bit, level):
+    return [code | 1 << bit if level else code & ~(1 << bit) for code in codes]
+
+
+def swapped(codes, first, second):
+    return [code ^ ((1 << first) | (1 << second)) if (code >> first ^ code >> second) & 1 else code for code in codes]
 
 
 def test_conversion_measures_of_known_lines(root, tmp_path):
     found = conversion_run(root, tmp_path)
-    tint = [7.277, 8.652, 10.121, 11.492]
-    x = [87.5, 101.6, 116.6, 130.5]
-    bin_ps = (tint[3] - tint[0]) * 1e3 / (x[3] - x[0])
-    assert float(found["bin_ps"]) == pytest.approx(bin_ps, abs=0.05)
-    assert float(found["error_early_ps"]) == pytest.approx((x[1] - x[0]) * bin_ps - (tint[1] - tint[0]) * 1e3, abs=0.5)
-    assert float(found["error_late_ps"]) == pytest.approx((x[2] - x[0]) * bin_ps - (tint[2] - tint[0]) * 1e3, abs=0.5)
-    latency = [code - crossing for code, crossing in zip([89, 103, 118, 132], x)]
-    assert float(found["code_spread"]) == pytest.approx(max(latency) - min(latency), abs=0.01)
-    assert float(found["code_spread"]) < 1
+    assert float(found["bin_ps"]) == pytest.approx(98.023, abs=0.05)
+    assert float(found["error_early_ps"]) == pytest.approx(7.128, abs=0.5)
+    assert float(found["error_late_ps"]) == pytest.approx(8.477, abs=0.5)
+    assert float(found["drift_ps"]) == pytest.approx(9.802, abs=0.5)
+    for k in range(5):
+        assert float(found[f"tint_{k + 1}_ns"]) == pytest.approx(TINT_NS[k], abs=1e-4)
+        assert float(found[f"x_{k + 1}"]) == pytest.approx(CROSSING[k], abs=1e-4)
+        assert float(found[CODE_NAMES[k]]) == CODES[k]
+        assert float(found[f"cmp_path_{k + 1}_ps"]) == pytest.approx(CMP_PATH_PS, abs=0.5)
+        assert float(found[f"clk_path_{k + 1}_ps"]) == pytest.approx(CLK_PATH_PS, abs=0.5)
+    values = [float(found[f"code_value_{k}"]) for k in range(1, 6)]
+    assert values == pytest.approx([0.388, 0.488, 0.488, 0.388, 0.288], abs=1e-3)
+    assert float(found["code_outside"]) == 0
+    check_figures(found, known_figures())
 
 
-def test_interior_error_has_its_sign(root, tmp_path):
-    found = conversion_run(root, tmp_path, x2=101.8, x3=116.2)
-    bin_ps = (11.492 - 7.277) * 1e3 / (130.5 - 87.5)
-    assert float(found["error_early_ps"]) == pytest.approx((101.8 - 87.5) * bin_ps - (8.652 - 7.277) * 1e3, abs=0.5)
-    assert float(found["error_late_ps"]) == pytest.approx((116.2 - 87.5) * bin_ps - (10.121 - 7.277) * 1e3, abs=0.5)
+def test_interior_errors_and_drift_have_their_signs(root, tmp_path):
+    found = conversion_run(root, tmp_path, x1=101.8, x4=116.2, x5=101.9, tint5="8.672n")
+    x = [101.8, 87.5, 130.5, 116.2, 101.9]
+    tint = TINT_NS[:4] + [8.672]
+    check_figures(found, known_figures(tint=tint, x=x))
     assert float(found["error_early_ps"]) > 20
     assert float(found["error_late_ps"]) < -20
+    assert float(found["drift_ps"]) == pytest.approx(-10.2, abs=0.5)
+    assert float(found["code_outside"]) == 0
 
 
-@pytest.mark.parametrize("codes", [(90, 103, 117, 132), (89, 103, 118, 128), (89, 102, 119, 132)])
-def test_wrong_code_bits_spread_a_count_or_more(root, tmp_path, codes):
-    """Bits 0 and 1 swapped, bit 2 stuck low, bits 0 and 1 swapped in the other hits."""
+@pytest.mark.parametrize("changes, cmp_path, clk_path, outside", [
+    ({"cmp_delay": "3.185n"}, 3190, CLK_PATH_PS, 0.19),
+    ({"clk_delay": "3.81n"}, CMP_PATH_PS, 3815, 0.078),
+], ids=["slow_cmp_path", "slow_clock_path"])
+def test_path_delays_move_every_code_value(root, tmp_path, changes, cmp_path, clk_path, outside):
+    """A comparator path half a period longer, and a clock path 0.59 period longer, than the clock's."""
+    found = conversion_run(root, tmp_path, **changes)
+    for k in range(1, 6):
+        assert float(found[f"cmp_path_{k}_ps"]) == pytest.approx(cmp_path, abs=0.5)
+        assert float(found[f"clk_path_{k}_ps"]) == pytest.approx(clk_path, abs=0.5)
+    check_figures(found, known_figures(cmp_path=cmp_path, clk_path=clk_path))
+    assert float(found["code_outside"]) == pytest.approx(outside, abs=1e-3)
+
+
+@pytest.mark.parametrize("step", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("hit", range(1, 6))
+def test_one_count_error_on_any_hit_is_outside(root, tmp_path, hit, step):
+    codes = list(CODES)
+    codes[hit - 1] += step
+    found = conversion_run(root, tmp_path, **{f"code{hit}": codes[hit - 1]})
+    check_figures(found, known_figures(codes=codes))
+    assert float(found["code_outside"]) > 0.25
+
+
+@pytest.mark.parametrize("codes", [stuck(CODES, 0, 0), stuck(CODES, 0, 1), stuck(CODES, 2, 0), swapped(CODES, 0, 1)],
+                         ids=["bit0_low", "bit0_high", "bit2_low", "bits0_1_swapped"])
+def test_wrong_code_bits_are_outside(root, tmp_path, codes):
+    assert codes != CODES
     found = conversion_run(root, tmp_path, **{f"code{k + 1}": code for k, code in enumerate(codes)})
-    assert float(found["code_spread"]) >= 1
+    check_figures(found, known_figures(codes=codes))
+    assert float(found["code_outside"]) > 0.25
 
 
 def test_late_run_voids_the_figures(root, tmp_path):
     found = conversion_run(root, tmp_path, run_delay="3.5n")
-    for name in ["bin_ps", "error_early_ps", "error_late_ps"]:
+    for k in range(1, 6):
+        assert voided(found, f"run_{k}") and voided(found, f"x_{k}"), k
+    for name in ["bin_ps", "error_early_ps", "error_late_ps", "drift_ps"]:
         assert found[name] == "failed", name
 
 
 def test_missing_crossing_voids_the_figures(root, tmp_path):
-    """ngspice still prints code_spread, but it rests on the failed x_3, which voids a signoff run."""
     found = conversion_run(root, tmp_path, x3=150)
-    assert "cross_3 when" in found["log"] and found["x_3"] == "failed"
-    assert found["error_late_ps"] == "failed"
-    assert "Undefined parameter [x_3]" in found["log"]
+    assert voided(found, "cross_3") and voided(found, "x_3")
+    assert voided(found, "cmp_path_3_ps") and voided(found, "code_value_3")
+    assert found["bin_ps"] == "failed"
+
+
+def test_missing_valid_fall_voids_its_code_alone(root, tmp_path):
+    found = conversion_run(root, tmp_path, drop=[r"^\+ \{e2_3\+860n\}"])
+    assert voided(found, "code_late") and voided(found, "code_value_3")
+    others = ["code_lower", "code_early", "code_upper", "code_repeat"]
+    assert [float(found[name]) for name in others] == [103, 89, 118, 103]
+
+
+def test_missing_buffered_cmp_fall_voids_the_code_check(root, tmp_path):
+    found = conversion_run(root, tmp_path, drop=[r"\{e2_4\+\S*cmp_delay"])
+    assert voided(found, "cmp_seen_4") and voided(found, "cmp_path_4_ps") and voided(found, "code_value_4")
+
+
+def test_deck_without_the_logic_inputs_fails(root, tmp_path):
+    found = conversion_run(root, tmp_path, drop=[r"^xctl "])
+    assert "no such vector as 'v(xctl.cmp_buf)'" in found["log"]
+    assert "no such vector as 'v(xctl.clk_buf)'" in found["log"]
+    assert voided(found, "code_value_1")

@@ -1,37 +1,60 @@
 synthetic conversion lines of known answer for the conversion bench's measures
-* Four hits on the bench's edges. Each crossing lies x_k clock periods after its E2, and each
-* code is read as valid falls.
+* Five hits in the bench's order (lower, early, late, upper, lower again). Each crossing lies x_k
+* clock periods after its E2, and each code is read as valid falls.
 .param vdd=1.2 vddd=1.2 tclk=6.25n t0=2n
-.param n1=160 n2=322 n3=484 n4=645
-.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk}
-.param tint1=7.277n tint2=8.652n tint3=10.121n tint4=11.492n
-.param x1=87.5 x2=101.6 x3=116.6 x4=130.5
-.param code1=89 code2=103 code3=118 code4=132
-.param run_delay=0.2n
+.param n1=160 n2=322 n3=484 n4=645 n5=800
+.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk} e2_5={t0+n5*tclk}
+.param tint1=8.652n tint2=7.277n tint3=11.492n tint4=10.121n tint5=8.652n
+.param x1=101.6 x2=87.5 x3=130.5 x4=116.6 x5=101.7
+.param code1=103 code2=89 code3=132 code4=118 code5=103
+.param run_delay=0.2n clk_delay=60p cmp_delay=135p
 
+* PINS
 vclk clk 0 pulse(0 {vddd} {t0-50p} 100p 100p {tclk/2-100p} {tclk})
 vhit hit 0 pwl(0 0 {e2_1-tint1-50p} 0 {e2_1-tint1+50p} {vddd} {e2_1-tint1+20n} {vddd} {e2_1-tint1+20.1n} 0
 + {e2_2-tint2-50p} 0 {e2_2-tint2+50p} {vddd} {e2_2-tint2+20n} {vddd} {e2_2-tint2+20.1n} 0
 + {e2_3-tint3-50p} 0 {e2_3-tint3+50p} {vddd} {e2_3-tint3+20n} {vddd} {e2_3-tint3+20.1n} 0
-+ {e2_4-tint4-50p} 0 {e2_4-tint4+50p} {vddd} {e2_4-tint4+20n} {vddd} {e2_4-tint4+20.1n} 0)
++ {e2_4-tint4-50p} 0 {e2_4-tint4+50p} {vddd} {e2_4-tint4+20n} {vddd} {e2_4-tint4+20.1n} 0
++ {e2_5-tint5-50p} 0 {e2_5-tint5+50p} {vddd} {e2_5-tint5+20n} {vddd} {e2_5-tint5+20.1n} 0)
 vrun run 0 pwl(0 0 {e2_1+run_delay} 0 {e2_1+run_delay+0.1n} {vddd} {e2_1+850n} {vddd} {e2_1+850.1n} 0
 + {e2_2+run_delay} 0 {e2_2+run_delay+0.1n} {vddd} {e2_2+850n} {vddd} {e2_2+850.1n} 0
 + {e2_3+run_delay} 0 {e2_3+run_delay+0.1n} {vddd} {e2_3+850n} {vddd} {e2_3+850.1n} 0
-+ {e2_4+run_delay} 0 {e2_4+run_delay+0.1n} {vddd} {e2_4+850n} {vddd} {e2_4+850.1n} 0)
++ {e2_4+run_delay} 0 {e2_4+run_delay+0.1n} {vddd} {e2_4+850n} {vddd} {e2_4+850.1n} 0
++ {e2_5+run_delay} 0 {e2_5+run_delay+0.1n} {vddd} {e2_5+850n} {vddd} {e2_5+850.1n} 0)
 vcmp cmp 0 pwl(0 {vdd} {e2_1+x1*tclk-50p} {vdd} {e2_1+x1*tclk+50p} 0 {e2_1+880n} 0 {e2_1+880.1n} {vdd}
 + {e2_2+x2*tclk-50p} {vdd} {e2_2+x2*tclk+50p} 0 {e2_2+880n} 0 {e2_2+880.1n} {vdd}
 + {e2_3+x3*tclk-50p} {vdd} {e2_3+x3*tclk+50p} 0 {e2_3+880n} 0 {e2_3+880.1n} {vdd}
-+ {e2_4+x4*tclk-50p} {vdd} {e2_4+x4*tclk+50p} 0 {e2_4+880n} 0 {e2_4+880.1n} {vdd})
++ {e2_4+x4*tclk-50p} {vdd} {e2_4+x4*tclk+50p} 0 {e2_4+880n} 0 {e2_4+880.1n} {vdd}
++ {e2_5+x5*tclk-50p} {vdd} {e2_5+x5*tclk+50p} 0 {e2_5+880n} 0 {e2_5+880.1n} {vdd})
 vvalid valid 0 pwl(0 0 {e2_1+860n} 0 {e2_1+860.1n} {vddd} {e2_1+866n} {vddd} {e2_1+866.1n} 0
 + {e2_2+860n} 0 {e2_2+860.1n} {vddd} {e2_2+866n} {vddd} {e2_2+866.1n} 0
 + {e2_3+860n} 0 {e2_3+860.1n} {vddd} {e2_3+866n} {vddd} {e2_3+866.1n} 0
-+ {e2_4+860n} 0 {e2_4+860.1n} {vddd} {e2_4+866n} {vddd} {e2_4+866.1n} 0)
++ {e2_4+860n} 0 {e2_4+860.1n} {vddd} {e2_4+866n} {vddd} {e2_4+866.1n} 0
++ {e2_5+860n} 0 {e2_5+860.1n} {vddd} {e2_5+866n} {vddd} {e2_5+866.1n} 0)
 vcode code 0 pwl(0 0 {e2_1+855n} 0 {e2_1+855.1n} {code1} {e2_1+870n} {code1} {e2_1+870.1n} 0
 + {e2_2+855n} 0 {e2_2+855.1n} {code2} {e2_2+870n} {code2} {e2_2+870.1n} 0
 + {e2_3+855n} 0 {e2_3+855.1n} {code3} {e2_3+870n} {code3} {e2_3+870.1n} 0
-+ {e2_4+855n} 0 {e2_4+855.1n} {code4} {e2_4+870n} {code4} {e2_4+870.1n} 0)
++ {e2_4+855n} 0 {e2_4+855.1n} {code4} {e2_4+870n} {code4} {e2_4+870.1n} 0
++ {e2_5+855n} 0 {e2_5+855.1n} {code5} {e2_5+870n} {code5} {e2_5+870.1n} 0)
 rload clk 0 1meg
 
-.tran 0.1n {e2_4+1u}
+* BUFFERED INPUTS OF THE LOGIC
+* The controller's buffers as plain delays, at the node names that the instance xctl has in the bench
+.subckt logic_inputs
+vclkbuf clk_buf 0 pulse(0 {vddd} {t0+clk_delay-50p} 100p 100p {tclk/2-100p} {tclk})
+vcmpbuf cmp_buf 0 pwl(0 {vddd} {e2_1+x1*tclk+cmp_delay-50p} {vddd} {e2_1+x1*tclk+cmp_delay+50p} 0
++ {e2_1+880n+cmp_delay} 0 {e2_1+880.1n+cmp_delay} {vddd}
++ {e2_2+x2*tclk+cmp_delay-50p} {vddd} {e2_2+x2*tclk+cmp_delay+50p} 0
++ {e2_2+880n+cmp_delay} 0 {e2_2+880.1n+cmp_delay} {vddd}
++ {e2_3+x3*tclk+cmp_delay-50p} {vddd} {e2_3+x3*tclk+cmp_delay+50p} 0
++ {e2_3+880n+cmp_delay} 0 {e2_3+880.1n+cmp_delay} {vddd}
++ {e2_4+x4*tclk+cmp_delay-50p} {vddd} {e2_4+x4*tclk+cmp_delay+50p} 0
++ {e2_4+880n+cmp_delay} 0 {e2_4+880.1n+cmp_delay} {vddd}
++ {e2_5+x5*tclk+cmp_delay-50p} {vddd} {e2_5+x5*tclk+cmp_delay+50p} 0
++ {e2_5+880n+cmp_delay} 0 {e2_5+880.1n+cmp_delay} {vddd})
+.ends
+xctl logic_inputs
+
+.tran 0.1n {e2_5+1u}
 .include CONVERSION_CODES
 .end
