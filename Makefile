@@ -100,3 +100,13 @@ plots: all $(PYTHON)
 	$(PYTHON) scripts/plot_model.py $(PLOTS)/hits.csv
 	$(PYTHON) scripts/plot_transistors.py conversion --cells $(PLOTS)
 	$(PYTHON) scripts/plot_transistors.py wake --cells $(PLOTS)
+
+# Agreement of the model with the transistors at three corners, outside CI (doc/agreement.rst). A
+# corner whose run fails still reaches the record, which names it and fails.
+.PHONY: agreement
+agreement: all
+	rm -rf build/agreement
+	-for corner in typ slow_cold fast_hot; do \
+	    signoff sim signoff/interpolator.toml agreement --corner $$corner --out build/agreement/$$corner; \
+	done
+	python3 scripts/model_bench.py record build/agreement

@@ -2,6 +2,7 @@ gleam-stretch conversion of five hits on a settled channel, whole channel with t
 .include ../build/netlist/interpolator.spice
 .include controller.inc
 .include bias_dac.inc
+.include settled_start.inc
 
 * TIMING
 * The clock's rising edges cross half supply at t0 + n*tclk. E2 of hit k is edge n_k. The CMFB
@@ -55,11 +56,8 @@ xdut vdd 0 vddd iref hit hit_seen cmp pd arm run reset phi1 phi2 interpolator
 xctl clk rst_n pd_req hit_seen cmp pd_logic arm run reset phi1 phi2 mark valid overflow
 + c7 c6 c5 c4 c3 c2 c1 c0 vlogic controller_bench
 
-* The controller's outputs are all low at the operating point, so reset and the CMFB phases are
-* open and the integrator's outputs, summing nodes and CMFB node see only capacitors. .ic holds
-* them near their settled levels for the operating point, and the reset and phases of the
-* controller's wake sequence settle them before the first hit.
-.ic v(xdut.outp)=0.55 v(xdut.outn)=0.55 v(xdut.sump)=0.55 v(xdut.sumn)=0.55 v(xdut.cmfb)=0.37
+* Every controller output is low at the operating point, so reset and the CMFB phases are open.
+xsettle xdut.outp xdut.outn xdut.sump xdut.sumn xdut.cmfb xdut.vcm xdut.xintegrator.cmref settled_start
 
 * Code lines as one number, read as valid falls
 bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7))/{vddd}

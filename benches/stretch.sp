@@ -5,6 +5,7 @@ gleam-stretch stretch factor, mirror, steering and integrator with the steering 
 .include ../build/netlist/integrator.spice
 .include ../build/netlist/comparator.spice
 .include bias_dac.inc
+.include settled_start.inc
 
 * TIMING
 * The CMFB settles with reset held and the phases running, then the phases freeze low as in a conversion.
@@ -53,9 +54,8 @@ vmeter_i2n i2n i2n_source 0
 xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1_gated phi2_gated integrator
 xcomparator vdd 0 pd vbn outp outn cmp comparator
 
-* The phases start open, so the CMFB node sees only capacitors at the operating point. .ic holds
-* it near its settled level there, and the phases that run with reset held settle it.
-.ic v(cmfb)=0.37
+* The phases start open at the operating point.
+xsettle outp outn sump sumn cmfb vcm xintegrator.cmref settled_start
 
 * WIRE LOADS AND SYNCHRONISER INPUT
 xwire_outp outp 0 cparasitic C=15f

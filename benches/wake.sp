@@ -2,6 +2,7 @@ gleam-stretch wake-up, whole channel: one hit 1 us after power-down release, on 
 .include ../build/netlist/interpolator.spice
 .include controller.inc
 .include bias_dac.inc
+.include settled_start.inc
 
 * TIMING
 * pd_req falls at trel, mid-way between two clock edges, and the hit's E2 is edge na.
@@ -48,11 +49,8 @@ cpd_logic pd_logic 0 10f
 vpd_hold pd_hold 0 0
 rpd_hold pd_hold pd {held}
 
-* The controller's outputs are all low at the operating point, so reset and the CMFB phases are
-* open and the integrator's outputs, summing nodes and CMFB node see only capacitors. .ic holds
-* them near their settled levels for the operating point, and the reset and phases of the
-* controller's wake sequence settle them before the first hit.
-.ic v(xdut.outp)=0.55 v(xdut.outn)=0.55 v(xdut.sump)=0.55 v(xdut.sumn)=0.55 v(xdut.cmfb)=0.37
+* Every controller output is low at the operating point, so reset and the CMFB phases are open.
+xsettle xdut.outp xdut.outn xdut.sump xdut.sumn xdut.cmfb xdut.vcm xdut.xintegrator.cmref settled_start
 
 * Code lines as one number, read as valid falls
 bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7))/{vddd}

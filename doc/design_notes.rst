@@ -256,13 +256,16 @@ Benches
   operating point, so reset and the CMFB phases are open and the integrator's outputs, summing
   nodes and CMFB node see only capacitors. ngspice fell back to its transient operating point in
   the conversion, wake, stretch and idle benches. 1 GH paths from the outputs to the summing
-  nodes, as in the stability bench, made the operating point converge, but a 1 GH inductor puts
-  L/dt of about 2e19 into the matrix at the first time step, and the wake deck then stopped with
-  "timestep too small" at its initial time point, depending on element order and stop time. The
-  conversion, wake and stretch benches now hold those nodes with ``.ic`` near their settled
-  levels for the operating point, and the wake sequence's reset and phases settle them before
-  the first hit. The idle bench keeps its 1 GH paths, since it reads the leakage from their DC
-  current, and runs without the controller. No bench now reports the fallback.
+  nodes and from cmfb to its settled value, as in the stability bench, made the operating point
+  converge, but a 1 GH inductor puts L/dt of about 2e19 into the matrix at the first time step,
+  and the wake deck then stopped with "timestep too small" at its initial time point, depending
+  on element order and stop time. Holding the nodes with ``.ic`` at fixed levels (0.55 V, cmfb
+  0.37 V) started every deck, but at slow_cold the crossing offset then drifted by 6.4 ps from
+  the first hit to its repeat 4 us later (1.8 ps with the corner's own levels). The DC paths are
+  now B-source conductances of 1 mS that fade to zero over the first 10 ps of the transient
+  (``benches/settled_start.inc``), so the operating point is the settled one and the transient
+  has no path left. The idle bench keeps its 1 GH paths, since it reads the leakage from their
+  DC current and runs without the controller. No bench now reports the fallback.
 * **A second co-simulated controller in one deck.** A twin channel with its own controller in
   the same deck failed its operating point and then crashed ngspice during the transient
   fallback, with either one shared or two separate co-simulation libraries. The settled run of

@@ -242,3 +242,95 @@ a change of the controller of our own, made with the logic bench and the flow.
        same edge as before.
      - ``logic_reset``: the logic bench releases rst_n at seven phases against the clock and
        counts unknown outputs; the flow bounds the path from rst_n.
+
+Review of the drawn integrator, the model and the logic
+-------------------------------------------------------
+
+A third review read the drawn integrator, the model, its benches and the logic, and backed its
+findings with three runs of its own: bias and mirror woken beside a twin that never powered down,
+a code-density run of the model with another seed and hit count, and a transistor conversion at
+four hit intervals that no bench uses. Row and bench figures below come from
+``signoff sim signoff/interpolator.toml BENCH --corner C`` on the design of this section, with the
+integrator extracted and the other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - The wake row's settled hit came 4 us after release, while the filtered gate lines settle
+       for tens of microseconds. Bias and mirror woken beside a twin had both currents 1.18% high
+       at 1 us at typ (0.92% at 4 us), so the row compared two unsettled hits.
+     - serious
+     - The wake bench converts its hit twice, on the woken channel and on the same channel with
+       its pd pin held low from a converged operating point (``scripts/wake_bench.py``), and
+       prints the difference before quantization too. The sinks' feeder takes its gate ahead of
+       the filter and the bypass opens with slow edges (doc/design_notes.rst, Mirror). The
+       currents stay 0.29, 1.09 and 0.59% off the twin's at 1 us, because the filter resistors
+       carry the units' gate leakage and the bypass cannot keep that offset through a
+       power-down.
+     - ``wake_code``, and the project row ``wake_settle`` (at most 0.1% from 1 us on), which is
+       open in ``signoff/pending``.
+   * - DR-28
+     - The conversion bench's hits came 1 to 4 us after a wake in the order of their intervals,
+       so a drift after the wake read as a gain that the calibration removed.
+     - serious
+     - The conversion bench holds the channel's pd pin low, so it converts on the settled channel
+       of its operating point (``benches/settled_start.inc`` closes DC paths around the
+       integrator's floating nodes there). The hits come in the order lower, early, late, upper,
+       still at four phase states with a phase edge in one charge, and a fifth repeats the first
+       4 us later. ``conversion.drift_ps`` is the repeat's crossing offset less the first's.
+     - ``time_error_early``, ``time_error_late``, ``conversion.drift_ps``.
+   * - DR-29
+     - The spread of code less crossing passed a one-count error on an extreme hit (0.956 and
+       0.916 count against a bound of 0.99).
+     - serious
+     - Each hit is checked against its own crossing: code less crossing, less the comparator
+       path's delay against the clock path's (both measured in the deck) and the controller's
+       latency of one count, lies in [0, 1) with 0.01 count of margin. The figure is the largest
+       distance outside that window.
+     - The project row ``code_spread`` (``conversion.code_outside``, at most 0), and
+       ``tests/test_measures.py``: one count up and down on each of the five hits, bits stuck high
+       and low, two bits swapped, missing inputs.
+   * - DR-30
+     - The model scaled all of its charge noise with t_int, while the units' white noise grows
+       with its square root.
+     - minor
+     - See the model's section of this table's closing note in ``doc/noise.rst``.
+     - ``rms_16_phases``.
+   * - DR-31
+     - The comparator block run centred its ramps on a fixed 0.55 V, away from the channel's vcm.
+     - minor
+     - See ``doc/datasheet.rst``, Linearity.
+     - ``model_agreement``, ``inl``.
+   * - DR-32
+     - One jittered hit beyond the hit window made a cut end code count as inner, and the DNL
+       read 0.278 against 0.041 LSB.
+     - minor
+     - The inner codes are those whose calibrated span lies wholly inside the window of hit
+       intervals of the density set.
+     - ``dnl``, ``inl``, and ``tests/test_density.py`` (one noisy hit beyond each end leaves DNL
+       and INL unchanged; a cut end code stays out).
+   * - DR-33
+     - The model's window of accepted hits started at about 6.89 ns at slow_cold, the transistors'
+       below 6.85 ns, so a hit in between got a code and a mark one period apart in the two views.
+     - serious
+     - See ``doc/agreement.rst``.
+     - ``model_agreement``.
+   * - DR-34
+     - A 150 ps hit was lost at slow_cold, and a 220 ps one started the charge 53 ps late in the
+       steering cell alone.
+     - serious
+     - Open. The hit latch is to be set from the hit's edge in the drawn steering cell.
+     - ``signoff/pending`` (short_hits).
+   * - DR-35
+     - The model agreed within 13.9 ps at typ but 28.5 ps at fast_hot at four intervals no bench
+       uses.
+     - minor
+     - See ``doc/agreement.rst``.
+     - ``make agreement``, recorded in ``doc/agreement.rst``.

@@ -33,9 +33,13 @@ module interpolator_model #(
     real reset_tau_ns;                      // settling of the output while reset is closed
     real reset_offset_mv;                   // output at the end of a long reset
     real leak_v_per_s;                      // differential drift of the armed integrator
-    real noise_fixed_ps;                    // single-conversion noise at hit time, an estimate from .noise:
-    real noise_charge_ps;                   //   the part that does not grow with the charge, and the part
-    real noise_t_int_ns;                    //   that does, at this interval
+    // Single-conversion noise at hit time, an estimate from .noise, in three parts given at
+    // noise_t_int_ns: taken once at the decision and reset, white over the charge and rundown
+    // (grows as the square root of the interval), and frozen over the charge (grows as the interval)
+    real noise_fixed_ps;
+    real noise_white_ps;
+    real noise_charge_ps;
+    real noise_t_int_ns;
     int  noise_seed;
 
     // STATE
@@ -82,7 +86,7 @@ module interpolator_model #(
         noise_seed = -1;
         seen_ps = -1; unseen_ps = -1; t_ref_ns = -1; threshold_mv = 1e9;
         comparator_ns = -1; cmp_rise_ns = -1; reset_tau_ns = -1; reset_offset_mv = 1e9;
-        leak_v_per_s = 1e9; noise_fixed_ps = -1; noise_charge_ps = -1; noise_t_int_ns = -1;
+        leak_v_per_s = 1e9; noise_fixed_ps = -1; noise_white_ps = -1; noise_charge_ps = -1; noise_t_int_ns = -1;
         forever begin
             next_entry(file, found, name, value);
             if (found == 0) break;
@@ -98,6 +102,7 @@ module interpolator_model #(
                 "reset_offset_mv":  reset_offset_mv = value;
                 "leak_v_per_s":     leak_v_per_s = value;
                 "noise_fixed_ps":   noise_fixed_ps = value;
+                "noise_white_ps":   noise_white_ps = value;
                 "noise_charge_ps":  noise_charge_ps = value;
                 "noise_t_int_ns":   noise_t_int_ns = value;
                 "noise_seed":       noise_seed = int'(value);
@@ -125,7 +130,8 @@ module interpolator_model #(
         if (times != STEPS || drops != STEPS) $fatal(1, "model parameters: not %0d rundown points", STEPS);
         if (seen_ps < 0 || unseen_ps < 0 || t_ref_ns <= 0 || threshold_mv > 1e8
             || comparator_ns < 0 || cmp_rise_ns < 0 || reset_tau_ns <= 0 || reset_offset_mv > 1e8
-            || leak_v_per_s > 1e8 || noise_fixed_ps < 0 || noise_charge_ps < 0 || noise_t_int_ns <= 0 || noise_seed < 0)
+            || leak_v_per_s > 1e8 || noise_fixed_ps < 0 || noise_white_ps < 0 || noise_charge_ps < 0
+            || noise_t_int_ns <= 0 || noise_seed < 0)
             $fatal(1, "model parameters: a value is missing or out of range in %s", path);
         for (int k = 1; k < POINTS; k++)
             if (charge_ns[k] <= charge_ns[k - 1]) $fatal(1, "model parameters: charge points out of order");
@@ -174,6 +180,13 @@ module interpolator_model #(
         return (kept(interval_ns + 0.5) - kept(interval_ns - 0.5)) / 1e-9;
     endfunction
 
+    // Hit-time noise of one conversion at the interval (ps rms)
+    function automatic real jitter_ps(input real interval_ns);
+        real ratio;
+        ratio = interval_ns / noise_t_int_ns;
+        return $sqrt(noise_fixed_ps ** 2 + noise_white_ps ** 2 * ratio + (noise_charge_ps * ratio) ** 2);
+    endfunction
+
     // Standard normal draw, Box-Muller on the model's own seeded stream
     function automatic real gauss();
         real u1, u2;
@@ -211,11 +224,10 @@ module interpolator_model #(
     endtask
 
     always @(posedge run) begin
-        real interval_ns, jitter_ps, jitter_v, start_v, cross_ns;
+        real interval_ns, jitter_v, start_v, cross_ns;
         if (latch && !reset) begin
             interval_ns = ($realtime - hit_time) / 1000.0;
-            jitter_ps = $sqrt(noise_fixed_ps ** 2 + (noise_charge_ps * interval_ns / noise_t_int_ns) ** 2);
-            jitter_v = jitter_ps * 1e-12 * kept_slope(interval_ns) * gauss();
+            jitter_v = jitter_ps(interval_ns) * 1e-12 * kept_slope(interval_ns) * gauss();
             start_v = v_out + leak_v_per_s * (hit_time - armed_time) * 1e-12;
             v_peak = start_v + kept(interval_ns) + jitter_v;
             peak_time = $realtime + t_ref_ns * 1000.0;

@@ -22,6 +22,13 @@ ROWS = (
 )
 TOTAL_BUDGET = 9.0
 
+# How each row grows with the charge interval: the units' white noise is averaged over the charge
+# and the rundown, the gate lines' noise is frozen over the charge, and the rest is taken once at
+# the decision or at reset.
+WHITE = ("I1 and I2 units",)
+FROZEN = ("mirror gate lines",)
+FIXED = ("comparator preamplifier", "OTA", "bias lines", "reset kT/C")
+
 
 class BudgetError(Exception):
     pass
@@ -83,6 +90,18 @@ def budget(figures, t_int_ns):
     return rows, total
 
 
+def parts(rows):
+    """The rows summed in quadrature into the fixed, white and frozen parts (ps rms)."""
+    values = {name: value for name, value, _ in rows}
+    known = set(FIXED + WHITE + FROZEN)
+    if set(values) - known:
+        raise BudgetError(f"row {', '.join(sorted(set(values) - known))} belongs to no part of the noise")
+    if known - set(values):
+        raise BudgetError(f"no row {', '.join(sorted(known - set(values)))}")
+    return {part: math.sqrt(sum(values[name] ** 2 for name in names))
+            for part, names in (("fixed", FIXED), ("white", WHITE), ("frozen", FROZEN))}
+
+
 def report(rows, total, corner, t_int_ns):
     lines = [f"noise of a single conversion at {corner}, t_int = {t_int_ns:g} ns, an estimate from .noise",
              f"{'source':26} {'ps rms':>8} {'budget':>8}"]
@@ -90,6 +109,9 @@ def report(rows, total, corner, t_int_ns):
         mark = "  over" if limit is not None and value > limit else ""
         shown = f"{limit:g}" if limit is not None else "-"
         lines.append(f"{name:26} {value:8.2f} {shown:>8}{mark}")
+    split = parts(rows)
+    lines.append(f"parts: fixed {split['fixed']:.2f}, white {split['white']:.2f} (grows as the square root "
+                 f"of t_int), frozen {split['frozen']:.2f} (grows as t_int)")
     return "\n".join(lines)
 
 

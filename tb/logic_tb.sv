@@ -69,7 +69,7 @@ module logic_tb;
         skew_ps = seen_ps + hit_in_ps - clk_in_ps;
 
         // The codes are checked to a flop's window, which a noisy crossing would not meet
-        if (dut.analog.noise_fixed_ps != 0.0 || dut.analog.noise_charge_ps != 0.0)
+        if (dut.analog.noise_fixed_ps != 0.0 || dut.analog.noise_white_ps != 0.0 || dut.analog.noise_charge_ps != 0.0)
             $fatal(1, "the logic bench needs the model's noise off");
         if (skew_ps <= 50.0 || skew_ps >= PERIOD / 2 || out_ps >= PERIOD / 2 || clk_in_ps >= PERIOD / 2)
             $fatal(1, "fixture delays outside the range that the hit placement assumes");

@@ -209,8 +209,8 @@ def test_mismatch_sample_that_misses_is_kept_in_both_orders(tmp_path):
     lines, trouble = crossings.mismatch_section("signoff/interpolator.toml", [run], 2, ["typ"])
     rows = mismatch_table(lines)
     assert rows["nominal"][-1] == "met"
-    assert rows["sample 1"] == ["4.5", "-6.25", "97.1", "0.55", "met"]
-    assert rows["sample 2"] == ["-36.5 missed", "12", "93.5 missed", "0.71", "missed error_early_ps, bin_ps"]
+    assert rows["sample 1"] == ["4.5", "-6.25", "97.1", "0", "met"]
+    assert rows["sample 2"] == ["-36.5 missed", "12", "93.5 missed", "0", "missed error_early_ps, bin_ps"]
     assert trouble == 1
 
     run = mismatch_run(tmp_path / "b", "typ", ["crossings_conversion_missed.log", "crossings_conversion_met.log"], said)

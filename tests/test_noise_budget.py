@@ -76,3 +76,22 @@ def test_missing_run_folder_fails_from_the_command_line(root, tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no run.log" in result.stderr
+
+
+def test_parts_by_their_growth_with_t_int(known):
+    rows, total = noise_budget.budget(figures_of(known), 12.5)
+    parts = noise_budget.parts(rows)
+    assert parts["white"] == pytest.approx(5.0)
+    assert parts["frozen"] == pytest.approx(2.0)
+    assert parts["fixed"] == pytest.approx(math.sqrt(4 + 1 + 0.25 + 9))
+    assert math.sqrt(sum(value * value for value in parts.values())) == pytest.approx(total)
+    text = noise_budget.report(rows, total, "typ", 12.5)
+    assert "parts: fixed 3.77, white 5.00 (grows as the square root of t_int), frozen 2.00 (grows as t_int)" in text
+
+
+def test_a_row_of_no_part_fails(known):
+    rows, _ = noise_budget.budget(figures_of(known), 12.5)
+    with pytest.raises(noise_budget.BudgetError, match="clock jitter"):
+        noise_budget.parts(rows + [("clock jitter", 1.0, None)])
+    with pytest.raises(noise_budget.BudgetError, match="OTA"):
+        noise_budget.parts([row for row in rows if row[0] != "OTA"])

@@ -5,23 +5,27 @@ gleam-stretch model block run: charge kept by the integrator, rundown slope, res
 .include ../../build/netlist/integrator.spice
 .include ../../build/netlist/comparator.spice
 .include ../bias_dac.inc
+.include ../settled_start.inc
 
 * TIMING
-* The channel wakes from power-down as the controller wakes it, with reset held and the phases
-* running for 128 cycles, and the first hit comes when the conversion bench's first hit does,
-* because the mirror's filtered gate lines are still settling then. A first charge of 12.4 ns runs down for t_slope, which times the rundown over the
-* whole range; five charges follow, of t1 to t5, each run down for t_hold only. Each ends as the
-* controller ends one: arm falls, run falls a cycle later as reset closes, and reset opens with
-* arm rising 16 cycles after that.
-.param t_wake=14.5n t_arm=814.5n t_release=814.5n tclk=6.25n t_reset=100n t_gap=50n
+* The channel never powers down, so it starts from its converged operating point with the mirror's
+* filtered gate lines settled. Reset is held with the phases running for 128 cycles, as after the
+* controller's wake. A first charge of 12.4 ns runs down for t_slope, which times the rundown over
+* the whole range; five charges follow, of t1 to t5, each run down for t_hold only. Each ends as
+* the controller ends one: arm falls, run falls a cycle later as reset closes, and reset opens
+* with arm rising 16 cycles after that.
+* Every hit comes t_quiet into the 50 ns pattern of the CMFB phases, 15 ns after phi2 closed. An
+* output read within a few nanoseconds of a phase edge carries that edge's passing kick, which
+* the conversion bench's hits, a microsecond after reset, never see at their start.
+.param t_arm=814.5n t_release=814.5n tclk=6.25n t_reset=100n t_gap=50n tphase=50n t_quiet=40n
 .param t_ref=30n t_slope=900n t_hold=80n t_fall=40n
 .param t0=12.4n t1=6.4n t2=7.9n t3=9.4n t4=10.9n t5=12.4n
-.param h0=995n r0={h0+t0} f0={r0+t_ref+t_slope+10n} g0={f0+tclk+t_reset}
-.param h1={g0+t_gap} r1={h1+t1} f1={r1+t_hold} g1={f1+tclk+t_reset}
-.param h2={g1+t_gap} r2={h2+t2} f2={r2+t_hold} g2={f2+tclk+t_reset}
-.param h3={g2+t_gap} r3={h3+t3} f3={r3+t_hold} g3={f3+tclk+t_reset}
-.param h4={g3+t_gap} r4={h4+t4} f4={r4+t_hold} g4={f4+tclk+t_reset}
-.param h5={g4+t_gap} r5={h5+t5} f5={r5+t_hold} g5={f5+tclk+t_reset}
+.param h0=990n r0={h0+t0} f0={r0+t_ref+t_slope+10n} g0={f0+tclk+t_reset}
+.param h1={ceil((g0+t_gap-t_quiet)/tphase)*tphase+t_quiet} r1={h1+t1} f1={r1+t_hold} g1={f1+tclk+t_reset}
+.param h2={ceil((g1+t_gap-t_quiet)/tphase)*tphase+t_quiet} r2={h2+t2} f2={r2+t_hold} g2={f2+tclk+t_reset}
+.param h3={ceil((g2+t_gap-t_quiet)/tphase)*tphase+t_quiet} r3={h3+t3} f3={r3+t_hold} g3={f3+tclk+t_reset}
+.param h4={ceil((g3+t_gap-t_quiet)/tphase)*tphase+t_quiet} r4={h4+t4} f4={r4+t_hold} g4={f4+tclk+t_reset}
+.param h5={ceil((g4+t_gap-t_quiet)/tphase)*tphase+t_quiet} r5={h5+t5} f5={r5+t_hold} g5={f5+tclk+t_reset}
 .param tstop={g5+10n}
 
 * SUPPLIES
@@ -33,7 +37,7 @@ xdac iref viref_supply dac_supply bias_dac
 
 * CONTROL LINES
 * Each leaves as a standard-cell output would: 100 ps edges behind 2 kOhm.
-vpd pd_source 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+100p} 0)
+vpd pd_source 0 0
 rpd pd_source pd 2k
 varm arm_source 0 pwl(0 0 {t_arm} 0 {t_arm+100p} {vddd}
 + {f0} {vddd} {f0+100p} 0 {g0} 0 {g0+100p} {vddd}
@@ -82,25 +86,12 @@ bphi2 phi2_source 0 v=v(phi2_train)*v(phase_gate)
 rphi1 phi1_source phi1 2k
 rphi2 phi2_source phi2 2k
 
-* CHANNEL
-xbias vdd 0 pd vbn vbp vcn vcp vcm bias
-xmirror vdd 0 pd iref i1p_source i1n_source i2p_source i2n_source mirror
-xsteering vdd vddd 0 pd hit arm run i1p i1n i2p i2n vcm sump sumn hit_seen phi1 phi2 phi1_gated phi2_gated steering
-vmeter_i1p i1p_source i1p 0
-vmeter_i1n i1n i1n_source 0
-vmeter_i2p i2p_source i2p 0
-vmeter_i2n i2n i2n_source 0
-xintegrator vdd 0 pd vbn vbp vcn vcp vcm sump sumn outp outn outp outn cmfb cmfb reset phi1_gated phi2_gated integrator
-xcomparator vdd 0 pd vbn outp outn cmp comparator
-
-* WIRE LOADS AND SYNCHRONISER INPUT
-xwire_outp outp 0 cparasitic C=15f
-xwire_outn outn 0 cparasitic C=15f
-xwire_vcm vcm 0 cparasitic C=30f
+* CHANNEL AND SYNCHRONISER INPUT
+.include channel.inc
 chit_seen hit_seen 0 10f
 ccmp cmp 0 10f
 
-.save v(outp) v(outn) v(hit) v(run) v(arm) v(hit_seen) v(cmp) i(vmeter_i1p) i(vmeter_i1n) i(vmeter_i2p) i(vmeter_i2n)
+.save v(outp) v(outn) v(hit) v(run) v(arm) v(reset) v(hit_seen) v(cmp) i(vmeter_i1p) i(vmeter_i1n) i(vmeter_i2p) i(vmeter_i2n)
 .tran 0.5n {tstop}
 
 * HIT PATH
@@ -140,9 +131,8 @@ ccmp cmp 0 10f
 
 * CHARGES
 * Each interval runs from the hit pin to the run pin; the kept charge is the differential output
-* t_ref after the run source's edge, less its level 2 ns before the hit. The currents still drift
-* by some 0.5% per us after the operating point, so each charge's fall over t_fall of its own
-* rundown is kept as well, to refer its level to the first rundown.
+* t_ref after the run source's edge, less its level 2 ns before the hit. The fall of each rundown
+* over its first t_fall shows that the currents stay put through the run.
 .meas tran hit_1 when v(hit)={vddd/2} rise=2
 .meas tran hit_2 when v(hit)={vddd/2} rise=3
 .meas tran hit_3 when v(hit)={vddd/2} rise=4
@@ -202,11 +192,10 @@ ccmp cmp 0 10f
 .meas tran reset_ns param='t_reset*1e9'
 
 * COMPARATOR IN PLACE
+* The first rundown's crossing at the channel's own common mode, and cmp back high after reset closes
 .meas tran cmp_0 when v(cmp)={vdd/2} fall=1 from={r0}
 .meas tran cmp_0_ns param='(cmp_0-run_0)*1e9'
-.meas tran opened_1 find par('v(outp)-v(outn)') at={g0+2n}
-.meas tran opened_2 find par('v(outp)-v(outn)') at={g1+2n}
-.meas tran opened_3 find par('v(outp)-v(outn)') at={g2+2n}
-.meas tran opened_4 find par('v(outp)-v(outn)') at={g3+2n}
-.meas tran opened_5 find par('v(outp)-v(outn)') at={g4+2n}
+.meas tran reset_0 when v(reset)={vddd/2} rise=1 from={r0}
+.meas tran cmp_up_0 when v(cmp)={vdd/2} rise=1 from={r0}
+.meas tran cmp_rise_ns param='(cmp_up_0-reset_0)*1e9'
 .end

@@ -36,7 +36,7 @@ creset reset 0 20f
 cphi1 phi1_gated 0 10f
 cphi2 phi2_gated 0 10f
 
-.save v(clk) v(hit_seen) v(cmp) v(run) v(xctl.clk_buf) v(xctl.hit_buf) v(xctl.cmp_buf)
+.save v(clk) v(hit) v(hit_seen) v(cmp) v(run) v(xctl.clk_buf) v(xctl.hit_buf) v(xctl.cmp_buf)
 .tran 0.1n {tstop}
 
 * The logic's inputs cross the bridge thresholds, 0.55 vddd rising and 0.45 vddd falling, and
@@ -55,4 +55,12 @@ cphi2 phi2_gated 0 10f
 .meas tran edge_e2 when v(clk)={vddd/2} rise=2 from={t_hit}
 .meas tran run_rise when v(run)={vddd/2} rise=1
 .meas tran out_ps param='(run_rise-edge_e2)*1e12-clk_in_ps'
+
+* WINDOW EDGE
+* A hit is caught at an edge when it reaches the logic's first flop before that edge does, so
+* the window of accepted intervals starts window_ps after one clock period. Both paths are timed
+* from their pins to the crossing that the input bridge sees, with the loads of the channel.
+.meas tran hit_pin when v(hit)={vddd/2} rise=1
+.meas tran hit_path_ps param='(buffered_seen-hit_pin)*1e12+10'
+.meas tran window_ps param='hit_path_ps-clk_in_ps'
 .end
