@@ -60,50 +60,38 @@ let e2p = (i(vi2p_w)/i(vi2p_t) - 1)*100
 let e2n = (i(vi2n_w)/i(vi2n_t) - 1)*100
 let t1 = trel + 1u
 let t4 = trel + 4u
-meas tran i1p_1us find e1p at=$&t1
-meas tran i1n_1us find e1n at=$&t1
-meas tran i2p_1us find e2p at=$&t1
-meas tran i2n_1us find e2n at=$&t1
-meas tran i1p_4us find e1p at=$&t4
-meas tran i1n_4us find e1n at=$&t4
+meas tran i1p_1us_pct find e1p at=$&t1
+meas tran i1n_1us_pct find e1n at=$&t1
+meas tran i2p_1us_pct find e2p at=$&t1
+meas tran i2n_1us_pct find e2n at=$&t1
+meas tran i1p_4us_pct find e1p at=$&t4
+meas tran i1n_4us_pct find e1n at=$&t4
 let a1p = abs(e1p)
 let a1n = abs(e1n)
 let a2p = abs(e2p)
 let a2n = abs(e2n)
-meas tran w1p max a1p from=$&t1 to=$&tend
-meas tran w1n max a1n from=$&t1 to=$&tend
-meas tran w2p max a2p from=$&t1 to=$&tend
-meas tran w2n max a2n from=$&t1 to=$&tend
-let worst = max(vecmax(w1p), max(w1n, max(w2p, w2n)))
-echo "i1p_1us_pct = $&i1p_1us"
-echo "i1n_1us_pct = $&i1n_1us"
-echo "i2p_1us_pct = $&i2p_1us"
-echo "i2n_1us_pct = $&i2n_1us"
-echo "i1p_4us_pct = $&i1p_4us"
-echo "i1n_4us_pct = $&i1n_4us"
+meas tran worst_i1p max a1p from=$&t1 to=$&tend
+meas tran worst_i1n max a1n from=$&t1 to=$&tend
+meas tran worst_i2p max a2p from=$&t1 to=$&tend
+meas tran worst_i2n max a2n from=$&t1 to=$&tend
+let worst = max(worst_i1p, max(worst_i1n, max(worst_i2p, worst_i2n)))
 echo "current_error_pct = $&worst"
 
 * LINES AGAINST THE TWIN'S, 50 NS BEFORE AND 100 NS AFTER THE BYPASS OPENS
-meas tran bypass_open when v(xmirror_w.bypass)=0.5 fall=1
-let before = bypass_open - 50n
-let after = bypass_open + 100n
-let open_ns = (bypass_open - trel)*1e9
+meas tran bypass_at when v(xmirror_w.bypass)=0.5 fall=1
+let before = bypass_at - 50n
+let after = bypass_at + 100n
+let bypass_open_ns = (bypass_at - trel)*1e9
 let dp_line = (v(xmirror_w.pgate_filtered) - v(xmirror_t.pgate_filtered))*1e6
 let dp_diode = (v(xmirror_w.pgate) - v(xmirror_t.pgate))*1e6
 let dn_line = (v(xmirror_w.ngate_filtered) - v(xmirror_t.ngate_filtered))*1e6
 let dn_diode = (v(xmirror_w.ngate_out) - v(xmirror_t.ngate_out))*1e6
-meas tran pline_open find dp_line at=$&before
-meas tran pdiode_open find dp_diode at=$&before
-meas tran nline_open find dn_line at=$&before
-meas tran ndiode_open find dn_diode at=$&before
-meas tran pline_after find dp_line at=$&after
-meas tran nline_after find dn_line at=$&after
-echo "bypass_open_ns = $&open_ns"
-echo "pline_open_uv = $&pline_open"
-echo "pdiode_open_uv = $&pdiode_open"
-echo "nline_open_uv = $&nline_open"
-echo "ndiode_open_uv = $&ndiode_open"
-echo "pline_after_uv = $&pline_after"
-echo "nline_after_uv = $&nline_after"
+meas tran pline_open_uv find dp_line at=$&before
+meas tran pdiode_open_uv find dp_diode at=$&before
+meas tran nline_open_uv find dn_line at=$&before
+meas tran ndiode_open_uv find dn_diode at=$&before
+meas tran pline_after_uv find dp_line at=$&after
+meas tran nline_after_uv find dn_line at=$&after
+echo "bypass_open_ns = $&bypass_open_ns"
 .endc
 .end

@@ -81,16 +81,19 @@ Electrical characteristics
 
 Conditions are the three corners of the specification: typ (tt, 1.2 V, 25 C), slow_cold (ss,
 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with vddd equal to vdd.
-Min and max are taken over the three corners, typ is the typ corner. The transistor, flow and
-logic figures come from one run, ``signoff run signoff/interpolator.toml -j 7`` at commit 2e610d3,
-and the integrator's own margin from ``signoff run signoff/integrator.toml`` at the same commit.
-The model figures come from ``signoff sim signoff/interpolator.toml model --corner C`` and
-``signoff sim signoff/interpolator.toml agreement --corner typ`` at commit b59dbdd, which
-shortened the model's block run and left the circuits as they were. The source column says what
-was simulated:
+Min and max are taken over the three corners, typ is the typ corner. The transistor, model and
+logic figures come from one bench at one corner at a time, ``signoff sim
+signoff/interpolator.toml BENCH --corner C`` at commit 6ee8cff, whose circuits are those of its
+parent 3b1488e. The flow rows and the integrator's own margin stay from ``signoff run
+signoff/interpolator.toml -j 7`` and ``signoff run signoff/integrator.toml`` at commit 2e610d3,
+because the controller's RTL and the cells of the integrator configuration have not changed
+since. The OTA gain is from the stability bench of the same run at commit 2e610d3, before the
+mirror changed. The source column says what was simulated:
 
 * T: transistors, with the integrator extracted from its layout (capacitance only) and the other
   cells as schematics with estimated wire loads; the controller co-simulated as RTL
+* S: transistors of the bias and mirror cells alone, as schematics, a woken pair beside a twin
+  that never powered down (``benches/wake_settle.sp``)
 * M: the real-number model, with every parameter from block runs of the same transistors at the
   same corner, and the noise estimate from ``.noise`` as a seeded jitter
 * E: estimate from ``.noise`` on the same transistors
@@ -109,36 +112,45 @@ was simulated:
      - Limit
      - Source
    * - Bin, from the end phases' crossings before quantization
-     - 97.67
-     - 97.70
-     - 97.93
+     - 97.78
+     - 97.81
+     - 97.96
      - ps
      - 94.8 to 100.6 at typ, 91.8 to 103.6
      - T
    * - Time error at the earlier interior phase, after two-point calibration
-     - 0.75
-     - 0.94
-     - 3.79
+     - -5.64
+     - 0.24
+     - 0.25
      - ps
      - within 35
      - T
    * - Time error at the later interior phase, after two-point calibration
-     - -1.02
-     - -1.02
-     - 3.11
+     - 0.44
+     - 0.86
+     - 2.83
      - ps
      - within 35
      - T
-   * - Spread of code less crossing over four hits
-     - 0.08
-     - 0.14
-     - 0.16
+   * - Largest distance of a hit's code from the window that its own comparator crossing sets,
+       five hits
+     - 0
+     - 0
+     - 0
      - count
-     - at most 0.99
+     - at most 0
+     - T
+   * - Drift of the crossing offset over 4 us, the first hit's interval repeated less the first
+       hit
+     - -0.84
+     - -0.84
+     - 6.15
+     - ps
+     - none, printed
      - T
    * - Stretch-factor spread, sigma/mean of 12 mismatch samples
      - 0.97
-     - 1.15
+     - 1.11
      - 1.24
      - %
      - at most 3
@@ -146,7 +158,7 @@ was simulated:
    * - Differential loop phase margin, integrating
      - 70.0
      - 70.2
-     - 73.4
+     - 73.3
      - deg
      - at least 55
      - T
@@ -171,27 +183,43 @@ was simulated:
      - deg
      - at least 55
      - T
-   * - Integrator alone, lowest loop margin
+   * - Integrator alone, lowest loop margin (commit 2e610d3)
      - 64.4
      - 64.6
      - 65.6
      - deg
      - at least 55
      - T
-   * - OTA DC gain, reset closed and integrating
+   * - OTA DC gain, reset closed and integrating (commit 2e610d3)
      - 53.8, 49.6
      - 55.0, 53.6
      - 55.0, 53.6
      - dB
      - aim 60
      - T
-   * - Code of a hit 1 us after power-down release, less its settled code
+   * - Code of a hit 1 us after power-down release, less the code of the same hit on a settled
+       channel that never powered down
      - 0
      - 0
      - 0
      - LSB
      - within 1
      - T
+   * - The same difference before quantization, from the comparator crossings
+     - -0.002
+     - 0.014
+     - 0.047
+     - LSB
+     -
+     - T
+   * - Mirror currents 1 us after power-down release, against a channel that never powered down,
+       largest error from 1 us on
+     - 0.29
+     - 0.29
+     - 1.09
+     - %
+     - at most 0.1, not met
+     - S
    * - Bias start-up, latest of three starts
      - 165
      - 189
@@ -201,7 +229,7 @@ was simulated:
      - T
    * - Power, static plus one conversion at 50 kHz
      -
-     - 0.329
+     - 0.326
      -
      - mW
      - at most 1.5 at typ
@@ -209,56 +237,56 @@ was simulated:
    * - Power-down current (vdd, vddd, iref)
      - 1.26
      - 1.29
-     - 1.84
+     - 1.86
      - uA
      - at most 5
      - T
    * - Conversion after 50 us of armed idle, hit-time error from leakage
-     - -0.14
-     - 1.75
-     - 1.75
+     - -0.39
+     - -0.39
+     - 1.05
      - ps
      - within 35
      - T
    * - INL after calibration, by code density
-     - 0.041
-     - 0.041
-     - 0.082
+     - 0.051
+     - 0.051
+     - 0.113
      - LSB
      - at most 1
      - M
    * - DNL, by code density
-     - 0.035
-     - 0.041
-     - 0.183
+     - 0.026
+     - 0.031
+     - 0.031
      - LSB
      - at most 0.3 at typ (stretch)
      - M
    * - Time error rms over 16 phases, quantization and noise included
-     - 29.4
-     - 29.4
-     - 32.6
+     - 29.2
+     - 29.6
+     - 30.6
      - ps
      - at most 40 at typ (stretch)
      - M
-   * - Interpolated time, model against transistors, largest difference of four hits
-     -
-     - 13.8
-     -
+   * - Interpolated time, model against transistors, largest difference of five hits
+     - 2.2
+     - 2.2
+     - 9.4
      - ps
-     - at most 24 at typ
+     - at most 24 at typ, held to 24 at the other corners
      - M, T
    * - Stretch factor from the kept charge and the rundown
-     - 63.89
-     - 63.98
-     - 64.20
+     - 63.88
+     - 63.94
+     - 63.94
      -
      -
      - M
    * - Single-conversion noise at t_int = 12.5 ns
-     - 11.0
-     - 11.2
-     - 12.1
+     - 10.90
+     - 11.09
+     - 11.94
      - ps rms
      - plan 9
      - E
@@ -291,17 +319,37 @@ was simulated:
      -
      - F
 
+The per-hit code check, the idle row and the mirror-current row are rows of our own
+configuration. The conversion bench converts five hits on a channel whose pd pin is held low, so
+it starts settled from its operating point: the lower interior phase, the early and the late end
+phase, the upper interior phase, and the first interval again 4 us later. Each hit's code less
+its own crossing, less the comparator path's delay and the controller's latency, lies between
+0.39 and 0.59 of a count at every corner, inside the window [0, 1) with its 0.01 margin. The
+drift is the repeated hit's crossing offset less the first hit's, in hit time, and the bench
+prints it without a limit.
+
+The mirror-current row is not met and is open in ``signoff/pending``. The filter resistors of the
+mirror's gate lines carry the gate leakage of the units, so in a settled channel the filtered
+PMOS line sits 0.33 to 0.90 mV from its diode. The wake bypass shorts the resistors, and a woken
+line takes that offset on only with the filter's own 5 to 9 us (``doc/design_notes.rst``,
+Mirror). I1 and I2 share the lines, so a hit after a wake-up still converts to the settled
+channel's code (Power and power-down).
+
 The logic bench around the model (``tb/logic_tb.sv``) reports no failed check and no unknown
-output after reset. The model's four crossings lie 5.3, 11.0, 12.0 and 13.8 ps of hit time before
-the transistors' at the conversion bench's four hits, noise off. The figures of the model bench at the three corners, from which the min and
-max above are taken, are INL 0.041, 0.063 and 0.082 LSB, DNL 0.041, 0.035 and 0.183 LSB and rms
-29.4, 32.6 and 30.3 ps at typ, slow_cold and fast_hot.
+output after reset. The model's crossings differ from the transistors' by 0.4 to 2.2 ps of hit
+time at typ, 1.9 to 9.4 ps at slow_cold and 2.8 to 9.1 ps at fast_hot over the conversion bench's
+five hits, noise off, and a hit 30 ps inside each end of the model's window ends its charge at the
+same clock edge in both views (``doc/agreement.rst``). The specification states the agreement at
+typ, and ``doc/agreement.rst`` holds the other two corners to the same 24 ps. The figures of the
+model bench at the three corners, from which the min and max above are taken, are INL 0.051,
+0.113 and 0.095 LSB, DNL 0.031, 0.030 and 0.026 LSB and rms 29.6, 30.6 and 29.2 ps at typ,
+slow_cold and fast_hot.
 
 Conversion
 ----------
 
 The sequence runs on the 160 MHz clock (T = 6.25 ns). Times are at typ from the model's block
-runs (``signoff run signoff/interpolator.toml``, model bench).
+runs (``signoff sim signoff/interpolator.toml model --corner C`` at commit 6ee8cff).
 
 .. list-table::
    :header-rows: 1
@@ -311,22 +359,23 @@ runs (``signoff run signoff/interpolator.toml``, model bench).
      - Timing
    * - Wake
      - pd falls at the first clock edge after pd_req falls. Reset is held and the CMFB phases run
-       for 128 cycles (800 ns), then arm rises. A hit 1 us after release converts to its settled
-       code (wake_code).
+       for 128 cycles (800 ns), then arm rises. A hit 1 us after release converts to the code of
+       the same hit on a channel that never powered down (wake_code), although the mirror
+       currents are then still up to 1.09% off (Power and power-down).
    * - Hit
-     - The hit latch sets on the rising edge of hit while arm is high and starts the charge at
-       once. hit_seen follows 400 ps later (641 ps at slow_cold, 291 ps at fast_hot).
+     - The hit latch sets on the rising edge of hit while arm is high, starts the charge at once
+       and passes the hit to the controller as hit_seen.
    * - Charge
      - Lasts from the hit to E2, the second rising clock edge that the controller's hit
        synchroniser sees after hit_seen. The accepted intervals form a window one period wide,
-       6.64 to 12.89 ns at typ, shifted from (T, 2T] by the skew of the hit path over the clock
-       path (0.39 ns at typ).
+       6.597 to 12.847 ns at typ (6.823 to 13.073 ns at slow_cold, 6.497 to 12.747 ns at
+       fast_hot). It is shifted from (T, 2T] by the hit path's delay less the clock path's, each
+       from its pin to the crossing that the controller's input bridge sees.
    * - Rundown
-     - run rises at E2 (0.23 ns after the clock pin's edge) and mark is high for the cycle that
-       starts at E2. The comparator fires 29 ns after the output crosses its threshold of -16 mV
-       (35 ns and -13 mV at slow_cold, 24 ns and -21 mV at fast_hot). The count stops at the
-       first low of its synchronised output, at least 8 cycles after E2, or at 255 with
-       overflow.
+     - run rises at E2 and mark is high for the cycle that starts at E2. The comparator fires
+       29.2 ns after the output crosses its threshold of -16.3 mV (35.4 ns and -13.0 mV at
+       slow_cold, 24.1 ns and -21.3 mV at fast_hot). The count stops at the first low of its
+       synchronised output, at least 8 cycles after E2, or at 255 with overflow.
    * - Clear
      - valid is high for one cycle with the code, arm falls with it, run falls and reset closes a
        cycle later, and reset opens with arm rising 16 cycles after that.
@@ -334,9 +383,10 @@ runs (``signoff run signoff/interpolator.toml``, model bench).
      - An armed channel with no hit for 8000 cycles (50 us) drops arm, resets for 16 cycles and
        re-arms. A hit latched as arm falls is lost.
 
-The raw code is about 64 t_int / T plus a fixed latency of about 10 counts (82 to 146 over the
-window at typ). The hit time is the edge marked by mark less the calibrated interval of the code
-(``scripts/calibrate.py``).
+The raw code grows by 64 counts per clock period of interval, from 82 to 146 over the window at
+typ. The conversion bench's intervals of 7.28, 8.65, 10.12 and 11.49 ns give 89, 103, 118 and 132
+at typ, one count less at slow_cold and one more at fast_hot. The hit time is the edge marked by
+mark less the calibrated interval of the code (``scripts/calibrate.py``).
 
 The dead time from a hit to the next arm is t_int + (code + 18) T, 0.84 us on average over the
 window and 1.04 us at the longest code at typ. A non-paralysable dead time tau loses n tau / (1 +
@@ -358,30 +408,74 @@ the same time spent armed, because the CMFB phases stop during it.
      - slow_cold
      - fast_hot
    * - Static power while armed (uW)
-     - 330
-     - 210
-     - 530
+     - 326.2
+     - 209.6
+     - 516.2
    * - Conversion energy beyond idle (pJ)
-     - -4.6
-     - -1.5
-     - -15.1
+     - -1.04
+     - -0.98
+     - -1.13
    * - Power at 50 kHz (mW, row power at typ only)
-     - 0.329
+     - 0.326
      - 0.210
-     - 0.529
+     - 0.516
    * - Power-down current, vdd + vddd + iref (uA)
      - 1.29
      - 1.26
-     - 1.84
-   * - of which vdd, vddd (uA)
-     - 0.031, 0.002
-     - 0.018, 0.000
-     - 0.48, 0.11
+     - 1.86
 
 iref keeps flowing in power-down (1.25 uA), because the chip's bias DAC stays on between spills,
 and it is counted in the power-down current. The controller's clock buffer and logic are not in
 these figures. The flow (``flow/``) runs only the slow and fast corners, so it reports no typical
 power of the controller, and none is stated here.
+
+The channel has not settled when it first converts after a wake-up. The bias starts within
+231 ns, but the mirror's filtered gate lines take the offset that the units' gate leakage drops
+across the filter resistors only with the filter's own time constant of 5 to 9 us, so 1 us after
+release the mirror currents are still 0.29, 1.09 and 0.59% off those of a channel that never
+powered down (typ, slow_cold, fast_hot), against the 0.1% of our row. The row is not met and is
+open in ``signoff/pending``. I1 and I2 sit on the same lines and move together, so the hit at
+1 us converts to the same code as on the settled channel at every corner, and its crossing
+differs by at most 0.047 LSB. vcm 700 ns after release is -0.03, 1.65 and -0.70 mV from the
+channel held awake, against the plan's 1 mV, which slow_cold misses. It is open in
+``signoff/pending`` as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Wake-up figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Code of the hit 1 us after release, woken and held awake (wake, T)
+     - 110, 110
+     - 109, 109
+     - 111, 111
+   * - Its crossing less the held-awake channel's, before quantization (LSB, wake, T)
+     - 0.014
+     - 0.047
+     - -0.002
+   * - vcm at 700 ns after release less the held-awake channel's (mV, wake, T)
+     - -0.03
+     - 1.65
+     - -0.70
+   * - Mirror currents from 1 us after release on, largest error against a twin that never
+       powered down (%, wake_settle, S)
+     - 0.29
+     - 1.09
+     - 0.59
+   * - I1p and I1n errors at 1 us (%, wake_settle, S)
+     - 0.29, 0.18
+     - 1.09, -0.02
+     - -0.06, 0.59
+   * - Bias start-up, latest of three starts (ns, startup, T)
+     - 189
+     - 231
+     - 165
+
+The wake bench runs the woken channel and the same channel held awake in two decks
+(``scripts/wake_bench.py``), each with the co-simulated controller.
 
 Noise
 -----
@@ -390,40 +484,64 @@ ngspice's transient is silent, so the rows see no noise. The single-conversion n
 estimate from ``.noise`` (``doc/noise.rst``): the comparator, the OTA, the bias lines, the I1 and I2
 units over their windows, each mirror gate line as a frozen error over the charge, and reset kT/C,
 referred to hit time at t_int = 12.5 ns. The model bench runs the same ``.noise`` decks at each
-corner and carries the estimate into the model as a seeded Gaussian jitter, the units' and the
-lines' part growing with the charge.
+corner and splits the estimate into three parts, which the model scales with the hit's interval
+and adds as one seeded Gaussian jitter per conversion:
+
+* fixed: the comparator, the OTA, the bias lines and reset kT/C, taken once per conversion
+* white: the I1 and I2 units' own noise, averaged over the charge and the rundown, scaled by the
+  square root of t_int / 12.5 ns
+* frozen: the mirror's gate lines over the charge, scaled by t_int / 12.5 ns
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Noise estimate from ``.noise`` (ps rms at hit time)
+   * - Noise estimate from ``.noise`` (ps rms at hit time, t_int = 12.5 ns)
      - typ
      - slow_cold
      - fast_hot
-   * - Single conversion at t_int = 12.5 ns
-     - 11.2
-     - 11.0
-     - 12.1
+   * - Single conversion
+     - 11.09
+     - 10.90
+     - 11.94
+   * - Fixed part
+     - 5.32
+     - 5.09
+     - 6.65
+   * - White part
+     - 9.44
+     - 9.36
+     - 9.56
+   * - Frozen part
+     - 2.37
+     - 2.30
+     - 2.65
 
-The plan's budget is 9 ps rms. The I1 and I2 units alone give 9.5 to 9.7 ps against their 5 ps
-share, which the plan's I1, charge time and unit gm/Id put out of reach. ``doc/noise.rst`` has the
-analysis and three recorded attempts, and the figure stays open in ``signoff/pending``.
+The plan's budget is 9 ps rms. The white part, the units alone, is 9.36 to 9.56 ps against their
+5 ps share, which the plan's I1, charge time and unit gm/Id put out of reach. ``doc/noise.rst`` has
+the analysis and three recorded attempts, and the figure stays open in ``signoff/pending``.
 
 Linearity
 ---------
 
-The model bench (``signoff run``, bench model) takes every parameter of the model from block runs
-at the same corner: the charge that the integrator keeps at five charge intervals, the drop of
-the rundown over 900 ns, the comparator's threshold and delay at that rundown slope, the hit path,
-the reset's settling, the summing-node leakage, the controller cells' delays and the noise
-estimate. It then converts 65,536 hits spread uniformly over one clock period of hit phase, 64 hits
-spread over one bin at each end phase for the two-point calibration, and 16 phases for the rms
-error. The INL and DNL come from code density (``scripts/density.py``) after the calibration
-(``scripts/calibrate.py``); both include the noise estimate.
+The model bench (``signoff sim signoff/interpolator.toml model --corner C``) takes every
+parameter of the model from block runs at the same corner. One charge run on a channel that never
+powers down, started from its settled operating point, gives the charge that the integrator keeps
+at five charge intervals, the drop of the rundown every 100 ns over 900 ns, the reset's settling,
+and the comparator's threshold in place, set so that the model's decision falls where the run's
+own first rundown made the comparator fall. A run of the comparator alone, its inputs centred on
+the bias cell's vcm through 1 kOhm, gives the delay at the rundown slope. The controller's block
+run gives the hit and clock paths to the crossing that its input bridge sees, and with them the
+window of accepted hits. The summing-node leakage and the noise estimate come from runs of their
+own. The bench then converts 65,536 hits spread uniformly over one clock period of hit phase, 64
+hits spread over one bin at each end phase for the two-point calibration, and 16 phases for the
+rms error. The INL and DNL come from code density (``scripts/density.py``) after the calibration
+(``scripts/calibrate.py``); both include the noise estimate. The model's bin is 97.67, 97.95 and
+98.17 ps at typ, slow_cold and fast_hot, and its worst INL is 0.051 LSB at typ.
 
-The transfer curve and the linearity below are from the model at typ. The INL follows the kept
-charge between the block run's five points, and its worst is 0.041 LSB.
+The transfer curve and the linearity below are from the model at typ, plotted at commit 8764d2b
+from the block runs of commit b59dbdd, which still woke the channel in the charge run. Their
+captions state the figures of that run (worst INL and DNL 0.041 LSB).
 
 .. image:: model_transfer.png
 
@@ -436,13 +554,17 @@ Waveforms
 
 .. image:: wake_waveform.png
 
-Both waveforms are transistor runs at typ with the integrator extracted, on the circuits of
-commit 2e610d3. ``make plots`` makes them with ``scripts/plot_transistors.py``, and the two model
-plots above with ``scripts/plot_model.py`` from the model bench's hits at typ. The
-first is the conversion bench's first hit: the charge, the rundown, the comparator's decision
-and the reset that follows. The second is the wake bench: pd is released at 0.3 us, vcm is pushed
-up while the sources come up before the sinks and settles within 0.13 mV by 700 ns after
-release, and the hit at 1 us after release converts to the same code as the settled hit at 4 us.
+Both waveforms are transistor runs at typ with the integrator extracted, made at commit b59dbdd
+on the circuits of commit 2e610d3, before the sinks' feeder moved ahead of the gate filter and
+before the conversion bench held the channel awake. ``make plots`` makes them with
+``scripts/plot_transistors.py``, and the two model plots above with ``scripts/plot_model.py`` from
+the model bench's hits at typ. The first is the conversion bench's first hit: the charge, the
+rundown, the comparator's decision and the reset that follows. The second is the wake bench of
+that commit: pd is released at 0.3 us, vcm is pushed up while the sources come up before the
+sinks, and a hit converts 1 us after release and another 4 us after release. That bench took the
+second hit as the settled one, although the channel had not settled by then either. The present
+wake bench compares the first hit with the same hit on the channel held awake (Power and
+power-down).
 
 Layout
 ------
@@ -480,7 +602,10 @@ Wilkinson rundown, and change the following.
 * **A bin of 97.7 ps.** The specification asks for a 6-bit fine code over one 6.25 ns period,
   twice the thesis's bin, which halves the rundown for the same ratio of currents.
 * **Power-down and wake-up.** The channel is powered down between spills, with iref kept on and a
-  filtered, bypassed wake-up of the mirror's gate lines.
+  filtered, bypassed wake-up of the mirror's gate lines. 1 us after release the mirror currents
+  are still 0.29 to 1.09% off a channel that never powered down, against our own 0.1%, because
+  the filter resistors carry the units' gate leakage. The codes of a hit then match the settled
+  channel's.
 
 .. list-table::
    :header-rows: 1
@@ -491,20 +616,20 @@ Wilkinson rundown, and change the following.
      - gleam-stretch
    * - Ramp linearity
      - 0.13% fit error of the conversion time against the charge time (section 5.3)
-     - INL 0.04 to 0.08 LSB of 64 codes (model) and time errors within 3.8 ps over a 4.2 ns span after calibration (transistors)
+     - INL 0.05 to 0.11 LSB of 64 codes (model) and time errors within 5.7 ps over a 4.2 ns span after calibration (transistors)
    * - Amplifier gain, typical
      - 1250 (62 dB) (section 5.2)
-     - 55.0 dB in reset, 53.6 dB while integrating (stability bench, typ)
+     - 55.0 dB in reset, 53.6 dB while integrating (stability bench, typ, commit 2e610d3)
    * - Amplifier gain, slow corner
      - 860 (58.7 dB) (section 5.2)
-     - 55.0 dB in reset, 49.6 dB while integrating (slow_cold)
+     - 55.0 dB in reset, 49.6 dB while integrating (slow_cold, commit 2e610d3)
    * - Bin
      - 48.75 ps (section 4.1)
-     - 97.70 ps at typ (97.67 to 97.93 ps over the corners)
+     - 97.81 ps at typ (97.78 to 97.96 ps over the corners)
    * - Power
      - about 4 mW per channel as a requirement for the whole channel (section 3.6)
-     - 0.329 mW at typ for the interpolator alone, controller not included
+     - 0.326 mW at typ for the interpolator alone, controller not included
 
 Our OTA has less gain than the thesis's amplifier. Because the currents flow into virtual
 grounds and both slopes share one capacitor, the gain sets only how far the summing nodes move,
-and the time errors after calibration stay within a few ps.
+and the time errors after calibration stay within 6 ps.

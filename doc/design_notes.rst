@@ -35,7 +35,8 @@ Mirror
   bypass open on a cold start. A cascode on iref in the timer broke an operating point, a latch
   in it made the wake bench's fail at slow_cold, and a long-channel first inverter the stability
   bench's. The timer now charges up from pd release through a copy of one ngate unit, with a
-  minimum-length inverter and no latch.
+  inverter and no latch. Its inverters have since become long-channel, for slow bypass edges (see the
+  entry on the currents after a wake-up); the stability bench's operating points still converge.
 * **vcm pushed to the rail at wake-up.** The sources come up before the sinks by design, and
   their 20 uA went into the dump, which the vcm follower can sink only 6 uA of. In the wake
   bench at slow_cold vcm stood at 1.04 V from 150 to 300 ns after release and came down only
@@ -266,6 +267,17 @@ Benches
   (``benches/settled_start.inc``), so the operating point is the settled one and the transient
   has no path left. The idle bench keeps its 1 GH paths, since it reads the leakage from their
   DC current and runs without the controller. No bench now reports the fallback.
+* **Crossing offset of the first hit at slow_cold.** The conversion bench's fifth hit repeats the
+  first hit's interval and phase state 4 us later, and its crossing offset is 6.1 ps later at
+  slow_cold (-0.8 and -0.5 ps at typ and fast_hot). The mirror's filtered lines do not move
+  between the hits (7 digits, probed in a copy of the bench). It read 6.4 ps with ``.ic`` at fixed
+  levels (CMFB 38 mV from settled), 1.8 ps with ``.ic`` at the corner's own levels and 6.1 ps
+  from the settled operating point, so the start state moves it but does not explain it.
+  The charge run of the model shows the first charge after a long reset keeping about 125 uV
+  (0.06%) less than later ones. The first hit follows the 800 ns wake reset with the phases
+  running, the others follow a conversion and 16 cycles of reset with the phases stopped, so the
+  offset follows the channel's history rather than time. It is within the time-error limit and
+  is printed as ``conversion.drift_ps``; the cause is not found yet.
 * **A second co-simulated controller in one deck.** A twin channel with its own controller in
   the same deck failed its operating point and then crashed ngspice during the transient
   fallback, with either one shared or two separate co-simulation libraries. The settled run of
@@ -288,19 +300,24 @@ Model and its benches
 ---------------------
 
 * **Model 60 ps late against the transistors.** The first charge block run started from its
-  operating point with pd low, while the conversion bench wakes the channel from power-down. The
+  operating point with pd low, while the conversion bench woke the channel from power-down. The
   mirror's filtered gate lines settle for tens of microseconds once the wake bypass opens, so in
   the conversion bench's first microseconds both currents sat about 5% above those of the block
-  run. Charge and rundown scale together, but the comparator's threshold and delay do not, and
-  the model crossed 3.5 to 4.3 ns of rundown (55 to 67 ps of hit time) later than the
-  transistors at typ. The charge block run now wakes the channel as the controller does and takes
-  its first charge when the conversion bench takes its first hit. The four hits now differ by 5.3
-  to 13.8 ps, the model early (``signoff sim signoff/interpolator.toml agreement --corner typ``
-  at commit b59dbdd, noise off).
-* **Drift during the block run.** The same settling drifts the currents by some 0.5% per
-  microsecond, and the first charge of a run kept 0.5 to 0.9 mV less than the line through the
-  others. Each charge now also records the fall of its own rundown over 40 ns, and its kept level
-  is scaled to the first rundown's.
+  run, and the model crossed 55 to 67 ps of hit time later. The block run was first made to wake
+  the channel as the controller does, with each kept level scaled by its own rundown's fall. Now
+  both the conversion bench and the charge run convert on the settled channel of their operating
+  point, the scaling is gone, and the rundowns of one charge run agree within 270 ppm at typ and
+  80 ppm at slow_cold (``charge.rundown_spread_ppm``).
+* **Levels read on a phase edge.** Two "before the hit" readings of the charge run fell 0.5 to
+  1.7 ns after a CMFB phase edge, which upset the reset fit (-0.24 mV of offset) and two kept
+  levels and put the model 7 to 12 ps early at typ. Every hit of the charge run now comes at a
+  quiet point of the phase pattern.
+* **Threshold away from the channel's common mode.** The comparator block run drove its inputs
+  about 0.55 V while vcm is 0.54 to 0.60 V across the corners. The model takes its threshold from
+  the charge run's own first crossing now.
+* **Rundown slope that follows the output level at fast_hot.** The charge run's rundowns differ by
+  3870 ppm at fast_hot, with the level they start from rather than with time, so the model is
+  9 ps late at 7.27 ns and 3 ps at 11.49 ns. It is left, since the agreement holds within 24 ps.
 * **Rundown not straight enough for one slope.** A slope taken over 250 ns after the first charge
   set the model's stretch factor 0.7% off the conversion bench's bin. The model now takes the
   drop of the first rundown every 100 ns over 900 ns, and interpolates it.

@@ -301,12 +301,19 @@ integrator extracted and the other cells as schematics.
      - The model scaled all of its charge noise with t_int, while the units' white noise grows
        with its square root.
      - minor
-     - See the model's section of this table's closing note in ``doc/noise.rst``.
-     - ``rms_16_phases``.
+     - The noise estimate is split into a fixed part (comparator, OTA, bias, reset kT/C), the
+       units' white part and the gate lines' frozen part, and the model scales them as 1, as the
+       square root of t_int / 12.5 ns and as t_int / 12.5 ns. At typ they are 5.32, 9.44 and
+       2.37 ps (estimate from ``.noise``).
+     - ``rms_16_phases`` (29.6 ps at typ, model), ``tests/test_model_bench.py`` and
+       ``tests/test_noise_budget.py`` (the scalings against known answers).
    * - DR-31
      - The comparator block run centred its ramps on a fixed 0.55 V, away from the channel's vcm.
      - minor
-     - See ``doc/datasheet.rst``, Linearity.
+     - The model takes its threshold from the first rundown's own crossing in the charge run,
+       at the channel's common mode and slope. The comparator block run, its ramps now centred on
+       the bias cell's vcm through 1 kOhm, only splits that crossing into threshold and delay. The
+       two thresholds agree within 0.04 mV at every corner.
      - ``model_agreement``, ``inl``.
    * - DR-32
      - One jittered hit beyond the hit window made a cut end code count as inner, and the DNL
@@ -320,8 +327,12 @@ integrator extracted and the other cells as schematics.
      - The model's window of accepted hits started at about 6.89 ns at slow_cold, the transistors'
        below 6.85 ns, so a hit in between got a code and a mark one period apart in the two views.
      - serious
-     - See ``doc/agreement.rst``.
-     - ``model_agreement``.
+     - The model's window offset is the hit pin's delay to the crossing that the controller's
+       input bridge sees (0.55 vddd at the buffer output) less the clock's, with the channel's
+       loads. The agreement bench adds a short transistor deck with a hit 30 ps inside each end of
+       the model's window, and fails when the two views end a charge at different edges. All six
+       edge hits end at E2 in both views at the three corners.
+     - ``model_agreement`` (``agreement.edge_mismatches``), ``doc/agreement.rst``.
    * - DR-34
      - A 150 ps hit was lost at slow_cold, and a 220 ps one started the charge 53 ps late in the
        steering cell alone.
@@ -332,5 +343,8 @@ integrator extracted and the other cells as schematics.
      - The model agreed within 13.9 ps at typ but 28.5 ps at fast_hot at four intervals no bench
        uses.
      - minor
-     - See ``doc/agreement.rst``.
-     - ``make agreement``, recorded in ``doc/agreement.rst``.
+     - With the channel settled (DR-27, DR-28) and the fixes of DR-31 and DR-33, the charge run
+       reading its levels at a quiet point of the CMFB phase pattern, the agreement is 2.2, 9.4
+       and 9.1 ps at typ, slow_cold and fast_hot over the conversion bench's five hits.
+     - ``model_agreement`` at typ, and ``make agreement`` at the three corners, recorded in
+       ``doc/agreement.rst``.

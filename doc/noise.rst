@@ -4,8 +4,8 @@ Noise of a single conversion
 The transient benches of the channel are silent, because ngspice's devices make no noise in a
 transient. The noise that a real single conversion sees is therefore an estimate from ``.noise``,
 taken block by block with the whole channel at the operating point of each phase, and every figure
-in this note is such an estimate on the schematic. Each source is referred to hit time at the
-longest charge, t_int = 12.5 ns, and the sources are summed in quadrature.
+in this note is such an estimate. Each source is referred to hit time at the longest charge,
+t_int = 12.5 ns, and the sources are summed in quadrature.
 
 How the estimate is made
 ------------------------
@@ -58,15 +58,57 @@ the table. Both scripts have tests in ``tests/`` with known answers.
 Results
 -------
 
-The table gives ps rms of hit time at t_int = 12.5 ns, on the schematic, with the gate-line filter
-described below, for the design with the steering cell's phase hold and leakage twins and the
-mirror's 32-unit sink feeder and 2 um cascode-bias device. The last row is the first cut, before
-the filter.
+The present design has the steering cell's phase hold and leakage twins, the gate-line filter
+described below, and the mirror's 32-unit sink feeder, which takes its gate from pgate ahead of
+the filter, with long-channel bypass inverters. Its estimate comes from the model bench, which
+runs the decks of ``benches/noise/`` with their post scripts at each corner and prints the total
+and its three parts (``noise_ps``, ``noise_fixed_ps``, ``noise_white_ps`` and
+``noise_frozen_ps``)::
+
+    signoff sim signoff/interpolator.toml model --corner CORNER
+
+This run takes the netlist of ``signoff/interpolator.toml``, so the integrator is its extracted
+layout (capacitance only) and the other cells are schematics with estimated wire loads. The
+figures are at commit 6ee8cff, in ps rms of hit time at t_int = 12.5 ns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Source
+   * - Part
+     - Sources
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Fixed
+     - comparator preamplifier, OTA, bias cell lines, reset kT/C
+     - 5.32
+     - 5.09
+     - 6.65
+   * - White
+     - I1 and I2 units
+     - 9.44
+     - 9.36
+     - 9.56
+   * - Frozen
+     - mirror gate lines
+     - 2.37
+     - 2.30
+     - 2.65
+   * - Total
+     -
+     - 11.09
+     - 10.90
+     - 11.94
+
+The per-source rows below were not rerun for the present design. They are from the earlier
+design, before the sinks' feeder moved ahead of the filter and the bypass inverters became long,
+on the schematic of every cell. Since the white and the frozen part each hold one source, those
+two rows compare directly with the parts above. The last row is the first cut, before the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, earlier design
      - Budget
      - typ
      - slow_cold
@@ -112,8 +154,8 @@ the filter.
      - 17.72
      - 17.54
 
-Each column comes from one command, which runs the five benches at that corner into
-``build/noise/CORNER`` and prints the column::
+Each column of this table comes from one command, which runs the five benches of
+``sweeps/noise.toml`` at that corner into ``build/noise/CORNER`` and prints the column::
 
     python3 scripts/noise_budget.py --corner CORNER --run
 
@@ -139,6 +181,22 @@ reads the logs that ``signoff sim`` left:
 The first-cut totals were made by the same command at the commit that added the benches, before
 the mirror changed.
 
+Noise in the model
+------------------
+
+The model draws one seeded Gaussian error of hit time per conversion. Its sigma comes from the
+three parts at 12.5 ns, each scaled to the hit's own charge interval t_int as the source behaves:
+
+* The fixed part is taken once, at the decision and at reset, and does not depend on t_int.
+* The white part is the units' own noise averaged over the charge and the rundown. Both windows
+  scale with t_int, so this part grows as the square root of t_int / 12.5 ns.
+* The frozen part is the gate lines' error, constant over one charge, and moves the hit time by
+  t_int times that error. It grows as t_int / 12.5 ns.
+
+The three are summed in quadrature. At t_int = 6.25 ns the parts above give 8.6, 8.4 and 9.6 ps
+at typ, slow_cold and fast_hot. The model bench's rms over 16 phases (``rms_16_phases``) and its
+INL and DNL include this noise, and the agreement bench runs the model with it off.
+
 Gate-line filter
 ----------------
 
@@ -148,17 +206,20 @@ in I1 over a charge is frozen and the rundown does not average it. The lines cam
 14.1 ps, more than any other source. The bias DAC's own current noise is part of it, since it
 reaches every line through iref.
 
-The unit gates now sit behind filters. The PMOS units and the PMOS copy that feeds the sinks' line
-take their gate from pgate_filtered, behind 3 MOhm of rhigh. The sinks take theirs from
-ngate_filtered, behind 1 MOhm. With the units' own gate capacitance the time constants are about
-9 us and 5 us, so the line noise is slow enough to be common to the charge and the rundown. Line
-noise now contributes 2.2 to 2.4 ps, which the resistors' own noise and what the filters leave of
-the diode lines and the bias DAC share.
+The unit gates now sit behind filters. The PMOS units take their gate from pgate_filtered,
+behind 3 MOhm of rhigh, and the sinks take theirs from ngate_filtered, behind 1 MOhm. The PMOS
+copy that feeds the sinks' line (M18) sat behind the PMOS filter at first and now takes its gate
+from pgate, ahead of it. With the units' own gate capacitance the time constants were about 9 us
+and 5 us, and the feeder's 144 um2 of gate that left the PMOS line shorten its own by about a
+third. The line noise stays slow enough to be common to the charge and the rundown. It contributes
+2.30 to 2.65 ps in the present design (the frozen part) and contributed 2.26 to 2.44 ps in the
+earlier one, which the resistors' own noise and what the filters leave of the diode lines and the
+bias DAC share.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (lines bench)
+   * - Figure (lines bench, earlier design)
      - typ
      - slow_cold
      - fast_hot
@@ -187,10 +248,11 @@ the diode lines and the bias DAC share.
      - 63.3
      - 76.8
 
-The filtered lines would take tens of microseconds to wake, so each filter has a bypass
-(transistors of 1 um length, whose VT is lower than at minimum length) that is closed in
+The filtered lines would take tens of microseconds to wake, so each filter has a bypass (on the
+PMOS line transistors of 1 um length, whose VT is lower than at minimum length) that is closed in
 power-down and for 0.63 to 0.68 us after pd falls. The bypass is controlled inside the mirror, so the
-ports are unchanged. A wake timer copies one ngate unit (0.31 uA, alive through power-down) into a
+ports are unchanged. Its two inverters are long-channel (0.5 um x 8 um), so the switches open over
+tens of nanoseconds and their charge flows back to the diodes rather than onto the lines. A wake timer copies one ngate unit (0.31 uA, alive through power-down) into a
 PMOS unit that charges 0.41 pF from pd release. When the timer crosses the threshold of an
 inverter the bypass opens, and the copy then takes the timer to vdd, where its current stops. The
 timer's reference branch keeps its 0.31 uA while the channel is awake. A cold start with pd low
@@ -199,13 +261,15 @@ that a line has when the bypass opens is common to I1 and I2, and it then relaxe
 time constant, which is slow against a conversion.
 
 The timer needed care with the operating point. A latch that pulled it to vdd made the wake
-bench's operating point fail at slow_cold, and a long-channel first inverter made the stability
-bench's fail there, so the timer has neither. The stability bench now runs each loop state in a
-deck of its own and holds the hit latch at its level, so its operating points converge without a
-guess for the timer.
+bench's operating point fail at slow_cold, so the timer has none. A long-channel first inverter
+made the stability bench's fail there while that bench solved eight copies of the channel in one
+deck. The stability bench now runs each loop state in a deck of its own and holds the hit latch at
+its level, so its operating points converge without a guess for the timer, and the long bypass
+inverters above are in place.
 
 The filter resistors carry the gate leakage of the units, which offsets the filtered lines. The
-charge bench prints the offsets and the resulting mismatch between I1p and I1n:
+charge bench prints the offsets and the resulting mismatch between I1p and I1n. The table is from
+the earlier design, with the sinks' feeder still on the PMOS filter:
 
 .. list-table::
    :header-rows: 1
@@ -228,24 +292,37 @@ charge bench prints the offsets and the resulting mismatch between I1p and I1n:
      - 1.93
 
 The offset lowers I1p by about 1% at typ and 1.5% at fast_hot. It shifts I2p by the same fraction,
-so the ratio is unaffected, and the mismatch between sources and sinks stays under 2%.
+so the ratio is unaffected, and the mismatch between sources and sinks stays under 2%. With the
+feeder's gate off the PMOS filter, the settled PMOS line sits 0.54, 0.33 and 0.90 mV above pgate
+at typ, slow_cold and fast_hot (the twin of the wake_settle bench, bias and mirror schematics,
+``doc/design_notes.rst``, Mirror).
+
+The offset matters most after a wake-up. The bypass shorts the resistors, so a woken line starts
+from its diode and takes the offset on only with the filter's time constant. 1 us after release
+the mirror currents are still 0.29, 1.09 and 0.59% off those of a channel that never powered down
+(``signoff sim signoff/interpolator.toml wake_settle --corner CORNER`` at commit 6ee8cff, bias and
+mirror schematics), against the 0.1% of that row. The row is not met and is open in
+``signoff/pending``. I1 and I2 move together, so the wake hit's code still matches the settled
+channel's. A smaller resistor would cut the offset but let the line noise back in, unless each line
+gets tens of picofarads of capacitor (``doc/design_notes.rst``, Mirror).
 
 What remains over budget
 ------------------------
 
-* The I1 and I2 units (9.5 to 9.7 ps against 5 ps) are the largest source. Integrated from
-  1 kHz instead of 1 Hz the row reads 9.02 ps at typ (``python3 scripts/noise_split.py --dir
-  build/noise/typ/sources/spec/sources/typ --low 1e3 sources`` with the arguments of the sources
-  bench, on the design before the changes of this note's last table), so it is channel noise and
-  not the flicker noise that calibration would follow.
-* Reset kT/C is 3.8 to 4.2 ps against 3 ps. kT/C alone on 2 pF each side is 64 uV differential,
-  3.3 ps at typ, and the OTA's output noise through the closed reset switch adds to it.
-* The OTA is 4.21 ps at fast_hot against 4 ps.
+* The I1 and I2 units, the white part (9.36 to 9.56 ps against 5 ps), are the largest source.
+  Integrated from 1 kHz instead of 1 Hz the row read 9.02 ps at typ (``python3
+  scripts/noise_split.py --dir build/noise/typ/sources/spec/sources/typ --low 1e3 sources`` with
+  the arguments of the sources bench, on a mirror older than either table of Results), so it is
+  channel noise and not the flicker noise that calibration would follow.
+* Reset kT/C was 3.8 to 4.2 ps against 3 ps in the earlier design's rows. kT/C alone on 2 pF each
+  side is 64 uV differential, 3.3 ps at typ, and the OTA's output noise through the closed reset
+  switch adds to it.
+* The OTA was 4.21 ps at fast_hot against 4 ps in the same rows.
 
-The total is 10.98 to 12.11 ps against the 9 ps budget at every corner. With the 12 ps of
-deterministic error that the plan allows, a single conversion leaves the 35 ps limit about once in
-35 at fast_hot and once in 50 at typ, against once in 190 at 9 ps. The model must carry these
-figures, so that the rms stretch row includes them.
+The present total is 10.90 to 11.94 ps against the 9 ps budget at every corner. With the 12 ps
+of deterministic error that the plan allows, a single conversion leaves the 35 ps limit about once
+in 37 at fast_hot and once in 53 at typ, against once in 190 at 9 ps. The model carries these
+figures (Noise in the model), so the rms stretch row includes them.
 
 Why the units cannot reach their share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -283,17 +360,23 @@ which changes the plan's I1 and Cf and is not made here.
 Rows after the change
 ---------------------
 
-The rows that the mirror can move were rerun with the filter and the wake timer. Their figures, with
-the integrator extracted, are in the README's table of results, from the runs named there. Two
-observations from the schematic runs made while the filter was chosen:
+The rows of the present design, with the integrator extracted, are in the datasheet
+(``doc/datasheet.rst``), from the runs named there. Two observations from the runs made while the
+filter was chosen:
 
 * vcm at 700 ns after release first read 1.22 and 1.23 mV from its settled value at slow_cold and
   fast_hot with the integrator extracted, against the plan's 1 mV. The sinks' feeder and the
-  timer capacitor were changed for it (``doc/design_notes.rst``, mirror); the wake figures of
-  the present design are in the README.
+  timer capacitor were changed for it (``doc/design_notes.rst``, Mirror). The wake bench now
+  compares vcm with the same channel held awake and reads -0.03, 1.65 and -0.70 mV at typ,
+  slow_cold and fast_hot (``wake.vcm_error_mv`` of ``signoff sim signoff/interpolator.toml wake
+  --corner CORNER`` at commit 6ee8cff, integrator extracted). slow_cold misses the plan's 1 mV,
+  and the figure is open in ``signoff/pending``.
 * In 9 of the 12 stretch samples at typ the operating point failed in gmin and source stepping (the
   first cut failed the same way in the one sample that was tried), and ngspice fell back to its
   transient operating point, which runs for 10 us. That is short against the 9 us filter, so those
   samples ran with I1 3 to 8% low (35.6 to 37.5 uA against 38.5 to 38.9 uA in the others). I1 and
-  I2 share the filtered lines, so the ratio and the spread stand, but the stretch bench would be
-  closer to the channel if it started from power-down as the other channel benches do.
+  I2 share the filtered lines, so the ratio and the spread stood. The stretch bench now starts
+  from the settled operating point through DC paths that fade over the first 10 ps of the
+  transient (``benches/settled_start.inc``) and needs no fallback. Its spread is 1.11, 1.24 and
+  0.97% at typ, slow_cold and fast_hot (``signoff sim signoff/interpolator.toml stretch --corner
+  CORNER`` at commit 6ee8cff, integrator extracted).

@@ -56,71 +56,65 @@ hit time is that edge less the calibrated interval of the code.
 ## Results
 
 The integrator is simulated as its extracted layout (capacitance only) in every bench. The other
-cells are schematics with estimated wire loads, and the controller is co-simulated RTL. The model
+cells are schematics with estimated wire loads, and the controller is co-simulated RTL. Every
+bench converts on a settled channel: the conversion bench holds the channel's pd pin low, so it
+starts from its converged operating point, and the wake bench compares its woken channel with the
+same channel held awake. No bench's operating point needs ngspice's transient fallback. The model
 rows come from the real-number model, whose parameters the model bench takes from block runs of
-the same transistors at the same corner. The transistor, logic and flow figures come from one
-run, `signoff run signoff/interpolator.toml -j 7` at commit 2e610d3, at typ (tt, 1.2 V, 25 C),
-slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The
-model figures come from `signoff sim signoff/interpolator.toml model --corner C` and `signoff sim
-signoff/interpolator.toml agreement --corner typ` at commit b59dbdd, which shortened the model's
-block run and left the circuits as they were. CI repeats every one of them. At typ the conversion, wake and idle benches, and some of the stretch samples, reached
-their operating point only through ngspice's transient fallback, which signoff notes in its
-report. The datasheet (`doc/datasheet.rst`) has the full table.
+the same transistors at the same corner. Each figure comes from `signoff sim
+signoff/interpolator.toml BENCH --corner C` at commit 6ee8cff, at typ (tt, 1.2 V, 25 C), slow_cold
+(ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The flow rows and
+the integrator's own margin come from commit 2e610d3, whose controller and integrator are the
+same. CI repeats every one of them. The datasheet (`doc/datasheet.rst`) has the full table.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
-| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.70 | 97.93 | 97.67 | 2.9 ps (typ), 5.7 ps |
-| time_error_early (ps) | within 35 | 0.94 | 3.79 | 0.75 | 31.2 ps |
-| time_error_late (ps) | within 35 | -1.02 | 3.11 | -0.19 | 31.9 ps |
-| code_spread (count) | at most 0.99 | 0.144 | 0.080 | 0.155 | 0.83 count |
-| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.15% | 1.24% | 0.97% | 1.76 points |
-| pm_differential (deg) | at least 55 | 70.2 | 73.4 | 70.0 | 15.0 |
+| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.81 | 97.96 | 97.78 | 2.8 ps (typ), 5.6 ps |
+| time_error_early (ps) | within 35 | 0.24 | -5.64 | 0.25 | 29.4 ps |
+| time_error_late (ps) | within 35 | 0.86 | 2.83 | 0.44 | 32.2 ps |
+| code_spread, each code against its own crossing (count outside the window) | at most 0 | 0 | 0 | 0 | met |
+| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.11% | 1.24% | 0.97% | 1.76 points |
+| pm_differential (deg) | at least 55 | 70.2 | 73.3 | 70.0 | 15.0 |
 | pm_differential_reset (deg) | at least 55 | 65.1 | 66.5 | 64.9 | 9.9 |
 | pm_common_mode (deg) | at least 55 | 90.7 | 89.0 | 91.9 | 34.0 |
 | pm_common_mode_refresh (deg) | at least 55 | 79.9 | 88.0 | 81.1 | 24.9 |
-| wake_code (LSB) | within 1 | 0 | 0 | 0 | 1 LSB |
+| wake_code, against the same hit on a channel held awake (LSB) | within 1 | 0 | 0 | 0 | 1 LSB |
+| wake_settle, mirror currents from 1 us after release (%) | at most 0.1 | 0.29 | 1.09 | 0.59 | not met, open |
 | bias_startup, latest of three starts (ns) | at most 500 | 189 | 231 | 165 | 269 ns |
-| power (mW) | at most 1.5, typ only | 0.329 | (0.210) | (0.529) | 1.17 mW |
-| powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.84 | 3.16 uA |
-| idle_drift (ps) | within 35 | 1.75 | -0.14 | 0.84 | 33.3 ps |
-| inl, model (LSB) | at most 1 | 0.041 | 0.063 | 0.082 | 0.92 LSB |
-| model_agreement, model against transistors (ps) | at most 24, typ only | 13.8 | | | 10.2 ps |
-| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.4 | (32.6) | (30.3) | 10.6 ps |
-| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.041 | (0.035) | (0.183) | 0.26 LSB |
+| power (mW) | at most 1.5, typ only | 0.326 | (0.210) | (0.516) | 1.17 mW |
+| powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.86 | 3.14 uA |
+| idle_drift (ps) | within 35 | -0.39 | -0.16 | 1.05 | 34.0 ps |
+| inl, model (LSB) | at most 1 | 0.051 | 0.113 | 0.095 | 0.89 LSB |
+| model_agreement, model against transistors (ps) | at most 24, typ only | 2.2 | (9.4) | (9.1) | 21.8 ps |
+| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.6 | (30.6) | (29.2) | 10.4 ps |
+| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.031 | (0.030) | (0.026) | 0.27 LSB |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
 | flow_violations | 0 | 0 | | | |
 | setup_slow, hold_slow, setup_fast, hold_fast (ns) | at least 0 | 0.179, 0.178, 0.368, 0.075 | | | 0.075 ns |
 
-code_spread and idle_drift are rows of our own configuration. The logic and flow rows run once,
-with no process corner; the flow times its own slow and fast corners.
-
-The model's rms and INL include the noise estimate from `.noise`, which the model carries as a
-seeded jitter. The agreement compares the model's comparator crossings, with the noise off,
-against a transistor conversion of the conversion bench's four hits; the model's block run
-wakes the channel from power-down as the conversion bench does (`doc/design_notes.rst`).
+code_spread, idle_drift and wake_settle are rows of our own configuration. wake_settle is not met:
+the filter resistors of the mirror's gate lines carry the units' gate leakage, and a wake-up
+starts the lines without that offset, which returns only with the filters' 5 to 9 us
+(`doc/design_notes.rst`, Mirror). It stands in `signoff/pending`. The logic and flow rows run once,
+with no process corner; the flow times its own slow and fast corners. The agreement at slow_cold
+and fast_hot comes from `make agreement` (`doc/agreement.rst`).
 
 Other figures of the same runs:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Codes of the four hits in phase order (conversion) | 89, 103, 118, 132 | 88, 102, 117, 131 | 90, 104, 119, 133 |
-| Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.003 |
-| Static power while armed (uW) | 330 | 210 | 530 |
-| Energy of the late conversion beyond idle (pJ) | -4.6 | -1.5 | -15.1 |
+| Codes of the five hits in time order: lower, early, late, upper, lower again (conversion) | 103, 89, 132, 118, 103 | 102, 88, 131, 117, 102 | 104, 90, 133, 119, 104 |
+| Crossing offset of the repeated hit less the first's, 4 us apart (ps, conversion.drift_ps) | -0.84 | 6.15 | -0.52 |
+| Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.002 |
+| Static power while armed (uW) | 326 | 210 | 516 |
+| Wake hit less settled hit before quantisation (LSB, wake) | 0.014 | 0.047 | -0.002 |
+| vcm at 700 ns after release, less the settled channel's (mV, wake; plan 1 mV, open) | -0.03 | 1.65 | -0.70 |
 | Start-up after pd release, supply step and slow ramp (ns, startup) | 189, 160, 0 | 231, 217, 11 | 165, 118, 0 |
-| vcm at 700 ns after release, less its settled value (mV, wake) | 0.13 | 0.13 | -0.39 |
-| Wake hit less settled hit before quantisation (LSB, wake) | 0.000 | 0.046 | -0.029 |
-| Output common mode from vcm, worst loop state (mV, stability) | -0.34 | -0.63 | -2.31 |
-| OTA gain in reset and while integrating (dB, stability) | 55.0, 53.6 | 55.0, 49.6 | 53.8, 53.2 |
-| Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | -57.9, -57.9 | 11.5, 11.5 | -32.4, -32.2 |
-| Power-down current: vdd, vddd, iref (uA) | 0.031, 0.002, 1.25 | 0.018, 0.000, 1.24 | 0.48, 0.11, 1.26 |
-| Stretch factor from kept charge and rundown (model bench) | 63.98 | 63.89 | 64.20 |
-| Comparator threshold (mV) and delay at the rundown slope (ns), model bench | -16.4, 29.2 | -13.0, 35.4 | -21.3, 24.2 |
-| Noise estimate of a single conversion at t_int = 12.5 ns (ps rms, model bench) | 11.2 | 11.0 | 12.1 |
-
-The leakage at typ is read at the operating point that the transient fallback left, which may not
-be fully settled; sump and sumn agree within 0.02 pA there, and the drift between them is what
-moves the conversion.
+| Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | 13.5, 13.5 | 11.5, 11.5 | -32.7, -32.6 |
+| Stretch factor from kept charge and rundown (model bench) | 63.94 | 63.91 | 63.88 |
+| Comparator threshold in place (mV) and delay (ns), model bench | -16.3, 29.2 | -13.0, 35.4 | -21.3, 24.1 |
+| Model's window of accepted hits (ns) | 6.597 to 12.847 | 6.823 to 13.073 | 6.497 to 12.747 |
+| Noise estimate of a single conversion at t_int = 12.5 ns (ps rms, model bench) | 11.1 | 10.9 | 11.9 |
 
 The conversion energy is negative because the CMFB phases stop during a conversion, so a
 conversion costs slightly less than the same time spent armed. Power is the armed power plus
@@ -134,7 +128,8 @@ phase_margin, at least 55 degrees) of 64.6, 65.6 and 64.4 degrees at typ, slow_c
 
 The single-conversion noise is an estimate from `.noise` (doc/noise.rst). The crossings of the
 supply, temperature and process ranges that CI does not run, and a fixed-seed mismatch record of
-the conversion, are in doc/crossings.rst.
+the conversion, are in doc/crossings.rst; they were made on the design before the mirror's
+sinks' feeder moved ahead of the gate filter, and were not rerun since.
 
 ## Layout
 
@@ -173,7 +168,7 @@ make demo     # netlists, layout, co-simulation library, then one typical conver
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
-Outside CI, `make crossings` and `make mismatch` write doc/crossings.rst, `make layout-png` the
+Outside CI, `make crossings` and `make mismatch` write doc/crossings.rst, `make agreement` doc/agreement.rst, `make layout-png` the
 picture of the layout, `make plots` the datasheet's plots (it installs matplotlib into the
 project's venv), and `python3 scripts/noise_budget.py --corner C --run` the noise estimate of
 doc/noise.rst.
