@@ -34,7 +34,7 @@ Mirror
 * **Wake timer and the operating point.** A timer that discharged a precharged capacitor left the
   bypass open on a cold start. A cascode on iref in the timer broke an operating point, a latch
   in it made the wake bench's fail at slow_cold, and a long-channel first inverter the stability
-  bench's. The timer now charges up from pd release through a copy of one ngate unit, with a
+  bench's. The timer now charges up from pd release through a copy of one ngate unit, with an
   inverter and no latch. Its inverters have since become long-channel, for slow bypass edges (see the
   entry on the currents after a wake-up); the stability bench's operating points still converge.
 * **vcm pushed to the rail at wake-up.** The sources come up before the sinks by design, and
