@@ -41,7 +41,7 @@ E2_PARAM = re.compile(r"\be2_(\d+)\s*=")
 HIT_PARAM = re.compile(r"\bth(\d+)\s*=")
 
 # ngspice runs at a time, across every block run of one bench; MODEL_BENCH_JOBS sets it
-SLOTS = threading.BoundedSemaphore(6)
+SLOTS = threading.BoundedSemaphore(3)
 
 
 class BenchError(Exception):

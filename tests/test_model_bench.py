@@ -321,7 +321,7 @@ def test_jobs_from_the_environment():
     for text in ("0", "two", "-1", ""):
         with pytest.raises(model_bench.BenchError):
             model_bench.set_jobs({"MODEL_BENCH_JOBS": text})
-    model_bench.set_jobs({"MODEL_BENCH_JOBS": "6"})
+    model_bench.set_jobs({"MODEL_BENCH_JOBS": "3"})
 
 
 def model_noise(root, tmp_path, fixed, white, frozen):
