@@ -196,6 +196,6 @@ ccmp cmp 0 10f
 .meas tran cmp_0 when v(cmp)={vdd/2} fall=1 from={r0}
 .meas tran cmp_0_ns param='(cmp_0-run_0)*1e9'
 .meas tran reset_0 when v(reset)={vddd/2} rise=1 from={r0}
-.meas tran cmp_up_0 when v(cmp)={vdd/2} rise=1 from={r0}
+.meas tran cmp_up_0 when v(cmp)={vdd/2} rise=1 from={f0+tclk}
 .meas tran cmp_rise_ns param='(cmp_up_0-reset_0)*1e9'
 .end

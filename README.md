@@ -173,10 +173,13 @@ picture of the layout, `make plots` the datasheet's plots (it installs matplotli
 project's venv), and `python3 scripts/noise_budget.py --corner C --run` the noise estimate of
 doc/noise.rst.
 
-`.ci/run` installs what it needs and calls `make check`. A conversion, wake or agreement run takes
-about 14 min of CPU, a model run about 5 min, the flow about 1.5 min and a stability run about
-25 s. The spec group of `signoff run signoff/interpolator.toml -j 7` took 27 min of wall time at
-commit 2e610d3, on 8 cores shared with two other simulations.
+`.ci/run` installs what it needs and calls `make check`. A conversion of five hits takes about
+16 min of CPU alone, a wake run two decks of about 6 min side by side, an agreement run a
+conversion beside its window deck and block runs, a model run about 10 min, the flow about
+1.5 min and a stability run about 25 s. On a fresh clone of commit 0119b60 with 8 cores the spec
+group of `signoff run signoff/interpolator.toml` took 1812 s of wall time, and the conversions
+up to 28 min each on the loaded machine, so the whole of CI takes about 37 minutes, over the
+specification's aim of 30.
 
 `signoff` is a tool that the project needs. It judges the benches against the locked limits in
 `signoff/interpolator.limits.toml` and `signoff/integrator.limits.toml`, copies of the
