@@ -8,10 +8,11 @@ gleam-stretch stretch factor, mirror, steering and integrator with the steering 
 .include settled_start.inc
 
 * TIMING
-* The CMFB settles with reset held and the phases running, then the phases freeze low as in a conversion.
-.param t_arm=400n t_release=460n t_hit=480n t_charge=12n
+* The CMFB settles with reset held and four phase periods running from the operating point,
+* then the phases freeze low as in a conversion. The rundown is averaged over 280 ns.
+.param t_arm=150n t_release=210n t_hit=230n t_charge=12n
 .param t_run={t_hit+t_charge}
-.param tstop=800n
+.param tstop={t_run+310n}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -34,9 +35,9 @@ vrun run_source 0 pwl(0 0 {t_run-50p} 0 {t_run+50p} {vddd})
 rrun run_source run 2k
 vreset reset_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release+100p} 0)
 rreset reset_source reset 2k
-vphi1 phi1_source 0 pulse(0 {vddd} 0 100p 100p 18.65n 50n 9)
+vphi1 phi1_source 0 pulse(0 {vddd} 0 100p 100p 18.65n 50n 4)
 rphi1 phi1_source phi1 2k
-vphi2 phi2_source 0 pulse(0 {vddd} 25n 100p 100p 18.65n 50n 9)
+vphi2 phi2_source 0 pulse(0 {vddd} 25n 100p 100p 18.65n 50n 4)
 rphi2 phi2_source phi2 2k
 
 * CHANNEL

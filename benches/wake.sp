@@ -12,7 +12,8 @@ gleam-stretch wake-up, whole channel: one hit 1 us after power-down release, on 
 .param e2_a={t0+na*tclk}
 .param tint=9.337n
 .param tha={e2_a-tint}
-.param tstop={e2_a+0.95u}
+* The code (110 counts) is valid about 0.71 us after E2.
+.param tstop={e2_a+0.8u}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
