@@ -17,8 +17,9 @@ gleam-stretch conversion of five hits on a settled channel, whole channel with t
 * hits are not in the order of their intervals, so that a slow drift cannot pass for a gain.
 * The small offsets put each typical comparator crossing mid-way between clock edges.
 .param tint_early=7.277n tint_lower=8.652n tint_upper=10.121n tint_late=11.492n
-.param th1={e2_1-tint_lower} th2={e2_2-tint_early} th3={e2_3-tint_late} th4={e2_4-tint_upper}
-.param th5={e2_5-tint_lower}
+* Hit k charges for tc_k and starts at th_k.
+.param tc1={tint_lower} tc2={tint_early} tc3={tint_late} tc4={tint_upper} tc5={tint_lower}
+.param th1={e2_1-tc1} th2={e2_2-tc2} th3={e2_3-tc3} th4={e2_4-tc4} th5={e2_5-tc5}
 .param tstop={e2_5+0.8u}
 
 * SUPPLIES
@@ -68,20 +69,5 @@ bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c
 
 .include conversion_codes.inc
 
-* Residual of each reset, taken as reset falls
-.meas tran residual_1_mv find par('(v(xdut.outp)-v(xdut.outn))*1e3') when v(reset)={vdd/2} fall=2
-.meas tran residual_4_mv find par('(v(xdut.outp)-v(xdut.outn))*1e3') when v(reset)={vdd/2} fall=5
-
-* Static power while armed, over two whole CMFB phase periods that start 30 ns after arm rises
-* and end 40 ns before the first hit, and the energy of the late conversion
-.meas tran arm_ns when v(arm)={vddd/2} rise=1
-.meas tran window_after_arm_ns param='(e2_1-150n-arm_ns)*1e9'
-.meas tran idle_vdd avg i(vdd) from={e2_1-150n} to={e2_1-50n}
-.meas tran idle_vddd avg i(vddd) from={e2_1-150n} to={e2_1-50n}
-.meas tran idle_iref avg i(viref) from={e2_1-150n} to={e2_1-50n}
-.meas tran charge_vdd integ i(vdd) from={th3-10n} to={th3+990n}
-.meas tran charge_vddd integ i(vddd) from={th3-10n} to={th3+990n}
-.meas tran static_uw param='-(idle_vdd*vdd+idle_vddd*vddd+idle_iref*vdd)*1e6+0*window_after_arm_ns'
-.meas tran conversion_pj param='-((charge_vdd-idle_vdd*1u)*vdd+(charge_vddd-idle_vddd*1u)*vddd)*1e12'
-.meas tran power_mw param='(static_uw*1e-6+conversion_pj*1e-12*50e3)*1e3'
+.include conversion_power.inc
 .end

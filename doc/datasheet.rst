@@ -155,6 +155,14 @@ mirror changed. The source column says what was simulated:
      - %
      - at most 3
      - T
+   * - Charge current I1p + I1n, nominal devices (stretch bench of the CI run at the end of
+       this section)
+     - 38.61
+     - 39.10
+     - 39.28
+     - uA
+     - 36 to 44 (plan 2 x 20 uA)
+     - T
    * - Differential loop phase margin, integrating
      - 70.0
      - 70.2
@@ -270,9 +278,9 @@ mirror changed. The source column says what was simulated:
      - at most 40 at typ (stretch)
      - M
    * - Interpolated time, model against transistors, largest difference of five hits
-     - 2.2
-     - 2.2
-     - 9.4
+     - 1.7
+     - 1.7
+     - 9.9
      - ps
      - at most 24 at typ, held to 24 at the other corners
      - M, T
@@ -336,9 +344,11 @@ Mirror). I1 and I2 share the lines, so a hit after a wake-up still converts to t
 channel's code (Power and power-down).
 
 The logic bench around the model (``tb/logic_tb.sv``) reports no failed check and no unknown
-output after reset. The model's crossings differ from the transistors' by 0.4 to 2.2 ps of hit
-time at typ, 1.9 to 9.4 ps at slow_cold and 2.8 to 9.1 ps at fast_hot over the conversion bench's
-five hits, noise off, and a hit 30 ps inside each end of the model's window ends its charge at the
+output after reset. The model's crossings differ from the transistors' by 0.1 to 1.7 ps of hit
+time at typ, 0.9 to 9.9 ps at slow_cold and 2.0 to 9.0 ps at fast_hot over the conversion bench's
+five hits, noise off (``make agreement`` at commit AGREEMENT_COMMIT; the transistors run the
+conversion deck in two parts side by side, the first two hits and the last three moved earlier
+by 40 CMFB phase periods), and a hit 30 ps inside each end of the model's window ends its charge at the
 same clock edge in both views (``doc/agreement.rst``). The specification states the agreement at
 typ, and ``doc/agreement.rst`` holds the other two corners to the same 24 ps. The figures of the
 model bench at the three corners, from which the min and max above are taken, are INL 0.051,

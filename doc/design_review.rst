@@ -344,7 +344,8 @@ integrator extracted and the other cells as schematics.
        uses.
      - minor
      - With the channel settled (DR-27, DR-28) and the fixes of DR-31 and DR-33, the charge run
-       reading its levels at a quiet point of the CMFB phase pattern, the agreement is 2.2, 9.4
-       and 9.1 ps at typ, slow_cold and fast_hot over the conversion bench's five hits.
+       reading its levels at a quiet point of the CMFB phase pattern, the agreement is 1.7, 9.9
+       and 9.0 ps at typ, slow_cold and fast_hot over the conversion bench's five hits (2.2, 9.4
+       and 9.1 ps when the transistors ran the five hits in one deck).
      - ``model_agreement`` at typ, and ``make agreement`` at the three corners, recorded in
        ``doc/agreement.rst``.

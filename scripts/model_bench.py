@@ -49,16 +49,21 @@ class BenchError(Exception):
 
 
 # DECKS
-def compose(deck, folder, header, netlist, params=None):
-    """A project deck with the cells taken from signoff's netlist and the models from its header."""
+def compose(deck, folder, header, netlist, params=None, drop=()):
+    """A project deck with the cells taken from signoff's netlist and the models from its header,
+    without the includes named in drop."""
     deck = Path(deck)
     lines = deck.read_text().splitlines()
     text = [lines[0], f".include {header}", f".include {netlist}"]
     unset = dict(params or {})
+    undropped = set(drop)
     for line in lines[1:]:
         if CELL_INCLUDE.match(line):
             continue
         found = INCLUDE.match(line)
+        if found and Path(found[1]).name in undropped:
+            undropped.discard(Path(found[1]).name)
+            continue
         if found:
             path = (deck.parent / found[1]).resolve()
             if not path.is_file():
@@ -77,13 +82,17 @@ def compose(deck, folder, header, netlist, params=None):
         text.append(line)
     if unset:
         raise BenchError(f"{deck}: no .param line for {', '.join(unset)}")
+    if undropped:
+        raise BenchError(f"{deck}: no include of {', '.join(sorted(undropped))}")
     return "\n".join(text) + "\n"
 
 
-def spice(folder, name, text, label=None):
+def spice(folder, name, text, label=None, started=None):
     """One ngspice run in a free slot; its figures, and transient_op = 1 where the operating point
-    needed ngspice's transient fallback."""
+    needed ngspice's transient fallback. started, an event, is set once the run has its slot."""
     with SLOTS:
+        if started is not None:
+            started.set()
         log = ngspice.run(folder, name, text, MINUTES, label=label)
     figures = ngspice.figures(log)
     figures["transient_op"] = 1.0 if TRANSIENT_OP.search(log) else 0.0
@@ -422,6 +431,95 @@ def conversion_hits(figures, count):
     return intervals, crossings
 
 
+# The agreement's transistor conversion runs in two parts side by side, each from the settled
+# operating point of the armed channel. The first part is the conversion deck's first hits; the
+# second part takes the remaining hits moved earlier by whole CMFB phase periods, so that every
+# hit keeps its interval, its phase state and the spacing to the hit before it. Only the first
+# hit of the second part follows the wake reset instead of a conversion.
+PHASE_CYCLES = 8
+CONVERSION_DECK = ROOT / "benches/conversion.sp"
+CONVERSION_INCLUDES = ("conversion_codes.inc", "conversion_power.inc")
+N_PARAM = re.compile(r"(?<![\w.])n(\d+)\s*=\s*(\d+)(?=\s|$)")
+TC_PARAM = re.compile(r"(?<![\w.])tc(\d+)\s*=\s*(\{[^}]*\}|\S+)")
+TAIL_PARAM = re.compile(r"(?<![\w.])tstop\s*=\s*\{e2_(\d+)\+([^}]+)\}")
+
+
+def hit_schedule(text):
+    """The conversion deck's hits as (E2 edge, charge interval) in time order, and the time that the
+    deck runs after the last E2."""
+    count = hit_count(text)
+    params = " ".join(line for line in text.replace("\n+", " ").splitlines() if line.lower().startswith(".param"))
+    edges = {int(k): int(n) for k, n in N_PARAM.findall(params)}
+    intervals = {int(k): value for k, value in TC_PARAM.findall(params)}
+    tail = TAIL_PARAM.search(params)
+    missing = [k for k in range(1, count + 1) if k not in edges or k not in intervals]
+    if missing:
+        raise BenchError(f"the conversion deck gives no edge n_k or interval tc_k for hit(s) {missing}")
+    if not tail or int(tail[1]) != count:
+        raise BenchError(f"the conversion deck's tstop is not e2_{count} plus a tail")
+    hits = [(edges[k], intervals[k]) for k in range(1, count + 1)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(hits, hits[1:])):
+        raise BenchError("the conversion deck's hits are not in time order")
+    return hits, tail[2]
+
+
+def conversion_parts(hits, tail):
+    """The two parts of the agreement's conversion: for each, the deck's hits that it converts
+    (numbered from 1) and the parameters that place them."""
+    if len(hits) < 2:
+        raise BenchError("the conversion deck has fewer than two hits to split")
+    split = len(hits) // 2
+    first = {"hits": list(range(1, split + 1)), "params": {"tstop": f"{{e2_{split}+{tail}}}"}}
+    later = hits[split:]
+    shift = PHASE_CYCLES * ((later[0][0] - hits[0][0]) // PHASE_CYCLES)
+    params = {}
+    for j, (edge, interval) in enumerate(later, 1):
+        params[f"n{j}"] = str(edge - shift)
+        params[f"tc{j}"] = interval
+    if len(later) < len(hits) and later[-1][0] - shift >= hits[len(later)][0]:
+        raise BenchError("the second part's last hit would come after the deck's next one")
+    params["tstop"] = f"{{e2_{len(later)}+{tail}}}"
+    second = {"hits": list(range(split + 1, len(hits) + 1)), "params": params}
+    return [first, second]
+
+
+def hit_measures(count):
+    """Interval, run edge and comparator crossing of hits 1 to count of a conversion deck."""
+    return "".join(
+        f".meas tran hit_{k} when v(hit)={{vddd/2}} rise=1 from={{e2_{k}-3*tclk}} to={{e2_{k}}}\n"
+        f".meas tran edge_{k} when v(clk)={{vddd/2}} rise=1 from={{e2_{k}-1n}} to={{e2_{k}+1n}}\n"
+        f".meas tran tint_{k}_ns param='(edge_{k}-hit_{k})*1e9'\n"
+        f".meas tran run_{k} when v(run)={{vddd/2}} rise=1 from={{e2_{k}}} to={{e2_{k}+tclk/2}}\n"
+        f".meas tran cross_{k} when v(cmp)={{vdd/2}} fall=1 from={{e2_{k}}} to={{e2_{k}+900n}}\n"
+        f".meas tran x_{k} param='(cross_{k}-edge_{k}+0*run_{k})/tclk'\n" for k in range(1, count + 1))
+
+
+def part_deck(folder, environment, part):
+    """One part of the agreement's conversion: the conversion deck's circuit and stimulus with the
+    part's hits, and measures of those hits only."""
+    text = compose(CONVERSION_DECK, folder, environment["header"], environment["netlist"], part["params"],
+                   drop=CONVERSION_INCLUDES)
+    if not text.rstrip().endswith(".end"):
+        raise BenchError(f"{CONVERSION_DECK} does not end with .end")
+    count = len(part["hits"])
+    return text.rstrip()[:-len(".end")] + hit_measures(count) + levels(count) + ".end\n"
+
+
+def joined_hits(parts, results):
+    """Intervals (ns) and crossings (periods after E2) of the deck's hits, in its order, from the
+    parts' figures, and whether any part's operating point fell back."""
+    intervals, crossings = {}, {}
+    for part, figures in zip(parts, results):
+        found, crossed = conversion_hits(figures, len(part["hits"]))
+        for k, interval, crossing in zip(part["hits"], found, crossed):
+            intervals[k], crossings[k] = interval, crossing
+    order = sorted(intervals)
+    if order != list(range(1, len(order) + 1)):
+        raise BenchError(f"the parts converted hits {order}, not 1 to {len(order)}")
+    fallback = max(figures["transient_op"] for figures in results)
+    return [intervals[k] for k in order], [crossings[k] for k in order], fallback
+
+
 def agreement_bench(folder, environment):
     """The model's comparator crossings at the conversion bench's intervals against the transistors',
     and the edge that ends the charge of a hit just inside each end of the model's window."""
@@ -429,15 +527,20 @@ def agreement_bench(folder, environment):
     places = {name: folder / name for name in ("transistors", "window", "model")}
     for place in places.values():
         place.mkdir(exist_ok=True)
-    text = compose(ROOT / "benches/conversion.sp", places["transistors"], environment["header"],
-                   environment["netlist"])
-    if not text.rstrip().endswith(".end"):
-        raise BenchError("benches/conversion.sp does not end with .end")
-    count = hit_count(text)
-    text = text.rstrip()[:-len(".end")] + levels(count) + ".end\n"
+    parts = conversion_parts(*hit_schedule(CONVERSION_DECK.read_text()))
+    texts = [part_deck(places["transistors"], environment, part) for part in parts]
+    count = sum(len(part["hits"]) for part in parts)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
-        transistors = pool.submit(spice, places["transistors"], "conversion", text)
+        # The conversion parts are the longest runs, so they take their slots before the block runs.
+        started = [threading.Event() for _ in texts]
+        transistors = [pool.submit(spice, places["transistors"], f"conversion_{k}", text, None, event)
+                       for k, (text, event) in enumerate(zip(texts, started), 1)]
+        for run, event in zip(transistors, started):
+            while not event.wait(1.0):
+                if run.done():
+                    run.result()
+                    break
         runs = start_block_runs(pool, places["model"], environment, noise=False)
         control = runs["control"].result()
         clk_in, hit_path = need(control, "control", ["clk_in_ps", "hit_path_ps"])
@@ -445,10 +548,10 @@ def agreement_bench(folder, environment):
         window = pool.submit(simulate, places["window"], "window", MODEL / "window.sp", environment,
                              {"tint_lower": f"{lower:.1f}p", "tint_upper": f"{upper:.1f}p"})
         params, fixture, derived = finish_block_runs(pool, places["model"], environment, runs)
-        conversion = transistors.result()
+        results = [run.result() for run in transistors]
         edges = window.result()
 
-    intervals, crossings = conversion_hits(conversion, count)
+    intervals, crossings, conversion_fallback = joined_hits(parts, results)
     edge_tints = need(edges, "window", ["tint_1_ns", "tint_2_ns"])
     lags = need(edges, "window", ["lag_1", "lag_2"])
 
@@ -476,7 +579,7 @@ def agreement_bench(folder, environment):
         figures.update({f"edge_{name}_ns": interval, f"edge_{name}_transistors": transistor,
                         f"edge_{name}_model": model})
     mismatches = edge_mismatches(assigned)
-    figures.update({"edge_mismatches": mismatches, "conversion_transient_op": conversion["transient_op"],
+    figures.update({"edge_mismatches": mismatches, "conversion_transient_op": conversion_fallback,
                     "charge_transient_op": derived["charge_transient_op"],
                     "window_transient_op": edges["transient_op"]})
     print_figures(figures)
@@ -547,7 +650,11 @@ def record_text(runs, command):
              "The real-number model takes its parameters from block runs of the transistors at each corner",
              "(``benches/model/``). The agreement bench runs the conversion bench's hits on the transistors, the",
              "whole channel on a settled operating point with the co-simulated controller, and the model",
-             "converts the same intervals with its noise off. Each difference is the model's comparator",
+             "converts the same intervals with its noise off. The transistors run in two parts side by side:",
+             "the first hits of the conversion deck, and its remaining hits moved earlier by whole CMFB phase",
+             "periods, so that every hit keeps its interval, its phase state and its spacing to the hit before",
+             "it; only the first hit of the second part follows the wake reset instead of a conversion.",
+             "Each difference is the model's comparator",
              "crossing less the transistors', in clock periods after E2, referred to hit time (one period of",
              "crossing is 6250 / 64 = 97.66 ps). The specification sets the limit of "
              f"{AGREEMENT_LIMIT_PS:g} ps at typ. We hold",

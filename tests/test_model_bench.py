@@ -283,6 +283,91 @@ def test_hit_count_from_the_deck():
         model_bench.hit_count("title\n.end\n")
 
 
+FIVE_HITS = """title
+.param tclk=6.25n t0=2n
+.param n1=160 n2=322 n3=484 n4=645 n5=800
+.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk} e2_5={t0+n5*tclk}
+.param tc1={tint_lower} tc2={tint_early} tc3={tint_late} tc4={tint_upper} tc5={tint_lower}
+.param th1={e2_1-tc1} th2={e2_2-tc2} th3={e2_3-tc3} th4={e2_4-tc4} th5={e2_5-tc5}
+.param tstop={e2_5+0.8u}
+.end
+"""
+
+
+def test_hit_schedule_of_the_deck_and_its_failures():
+    hits, tail = model_bench.hit_schedule(FIVE_HITS)
+    assert hits == [(160, "{tint_lower}"), (322, "{tint_early}"), (484, "{tint_late}"), (645, "{tint_upper}"),
+                    (800, "{tint_lower}")]
+    assert tail == "0.8u"
+    with pytest.raises(model_bench.BenchError, match="tc_k"):
+        model_bench.hit_schedule(FIVE_HITS.replace(" tc4={tint_upper}", ""))
+    with pytest.raises(model_bench.BenchError, match="time order"):
+        model_bench.hit_schedule(FIVE_HITS.replace("n4=645", "n4=480"))
+    with pytest.raises(model_bench.BenchError, match="tstop"):
+        model_bench.hit_schedule(FIVE_HITS.replace("{e2_5+0.8u}", "{e2_4+0.8u}"))
+
+
+def test_second_part_keeps_each_hit_phase_interval_and_spacing():
+    hits, tail = model_bench.hit_schedule(FIVE_HITS)
+    first, second = model_bench.conversion_parts(hits, tail)
+    assert first == {"hits": [1, 2], "params": {"tstop": "{e2_2+0.8u}"}}
+    assert second["hits"] == [3, 4, 5]
+    edges = [int(second["params"][f"n{j}"]) for j in (1, 2, 3)]
+    # moved by 40 phase periods of 8 cycles: same phase state, same spacing, after the first hit's edge
+    assert edges == [164, 325, 480]
+    assert [edge % 8 for edge in edges] == [484 % 8, 645 % 8, 800 % 8]
+    assert [second["params"][f"tc{j}"] for j in (1, 2, 3)] == ["{tint_late}", "{tint_upper}", "{tint_lower}"]
+    assert second["params"]["tstop"] == "{e2_3+0.8u}"
+    with pytest.raises(model_bench.BenchError, match="fewer than two"):
+        model_bench.conversion_parts(hits[:1], tail)
+    # a second part whose last hit would pass the deck's next hit
+    crowded = [(160, "a"), (170, "b"), (900, "c"), (910, "d")]
+    assert model_bench.conversion_parts(crowded, tail)[1]["params"]["n2"] == "174"
+    with pytest.raises(model_bench.BenchError, match="next one"):
+        model_bench.conversion_parts([(160, "a"), (161, "b"), (162, "c"), (990, "d"), (1500, "e")], tail)
+
+
+def test_hit_measures_cover_the_part_only():
+    text = model_bench.hit_measures(3)
+    assert text.count("x_") == 3 and "cross_3 when v(cmp)" in text and "from={e2_3}" in text
+    assert "_4" not in text
+
+
+def test_joined_hits_restore_the_deck_order_both_ways():
+    parts = [{"hits": [1, 2]}, {"hits": [3, 4, 5]}]
+    first = {"tint_1_ns": 8.6, "x_1": 74.7, "tint_2_ns": 7.3, "x_2": 65.1, "transient_op": 0.0}
+    second = {"tint_1_ns": 11.5, "x_1": 93.1, "tint_2_ns": 10.1, "x_2": 84.4, "tint_3_ns": 8.7, "x_3": 74.6,
+              "transient_op": 1.0}
+    intervals, crossings, fallback = model_bench.joined_hits(parts, [first, second])
+    assert intervals == [8.6, 7.3, 11.5, 10.1, 8.7] and crossings == [74.7, 65.1, 93.1, 84.4, 74.6]
+    assert fallback == 1.0
+    swapped = [{"hits": [3, 4, 5]}, {"hits": [1, 2]}]
+    assert model_bench.joined_hits(swapped, [second, first])[0] == intervals
+    with pytest.raises(model_bench.BenchError, match="x_3"):
+        model_bench.joined_hits(parts, [first, {k: v for k, v in second.items() if k != "x_3"}])
+    with pytest.raises(model_bench.BenchError, match="not 1 to"):
+        model_bench.joined_hits([{"hits": [1, 2]}, {"hits": [4, 5, 6]}], [first, second])
+
+
+def test_compose_drops_the_named_includes(tmp_path):
+    (tmp_path / "codes.inc").write_text(".meas tran a find v(x) at=1n\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include codes.inc\nr1 a 0 1k\n.end\n")
+    assert "codes.inc" in model_bench.compose(deck, tmp_path, "h", "n")
+    assert "codes.inc" not in model_bench.compose(deck, tmp_path, "h", "n", drop=("codes.inc",))
+    with pytest.raises(model_bench.BenchError, match="power.inc"):
+        model_bench.compose(deck, tmp_path, "h", "n", drop=("codes.inc", "power.inc"))
+
+
+def test_the_conversion_deck_splits_into_two_parts(tmp_path):
+    hits, tail = model_bench.hit_schedule(model_bench.CONVERSION_DECK.read_text())
+    parts = model_bench.conversion_parts(hits, tail)
+    assert [part["hits"] for part in parts] == [[1, 2], [3, 4, 5]]
+    text = model_bench.part_deck(tmp_path, {"header": "h", "netlist": "n"}, parts[1])
+    assert "conversion_codes" not in text and "conversion_power" not in text
+    assert ".param n1=164 n2=325 n3=480 n4=645 n5=800" in text and "x_3" in text and "x_4" not in text
+
+
 def test_levels_for_each_hit():
     text = model_bench.levels(5)
     assert text.count("kept_") == 5 and "at={th5-2n}" in text and "at={e2_5+30n}" in text

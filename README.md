@@ -74,6 +74,7 @@ same. CI repeats every one of them. The datasheet (`doc/datasheet.rst`) has the 
 | time_error_late (ps) | within 35 | 0.86 | 2.83 | 0.44 | 32.2 ps |
 | code_spread, each code against its own crossing (count outside the window) | at most 0 | 0 | 0 | 0 | met |
 | stretch_spread, sigma/mean of 12 samples | at most 3% | 1.11% | 1.24% | 0.97% | 1.76 points |
+| charge_current, I1p + I1n with nominal devices (uA) | 36 to 44 | 39.10 | 38.61 | 39.28 | 2.61 uA |
 | pm_differential (deg) | at least 55 | 70.2 | 73.3 | 70.0 | 15.0 |
 | pm_differential_reset (deg) | at least 55 | 65.1 | 66.5 | 64.9 | 9.9 |
 | pm_common_mode (deg) | at least 55 | 90.7 | 89.0 | 91.9 | 34.0 |
@@ -85,14 +86,17 @@ same. CI repeats every one of them. The datasheet (`doc/datasheet.rst`) has the 
 | powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.86 | 3.14 uA |
 | idle_drift (ps) | within 35 | -0.39 | -0.16 | 1.05 | 34.0 ps |
 | inl, model (LSB) | at most 1 | 0.051 | 0.113 | 0.095 | 0.89 LSB |
-| model_agreement, model against transistors (ps) | at most 24, typ only | 2.2 | (9.4) | (9.1) | 21.8 ps |
+| model_agreement, model against transistors (ps) | at most 24, typ only | 1.7 | (9.9) | (9.0) | 22.3 ps |
 | rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.6 | (30.6) | (29.2) | 10.4 ps |
 | dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.031 | (0.030) | (0.026) | 0.27 LSB |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
 | flow_violations | 0 | 0 | | | |
 | setup_slow, hold_slow, setup_fast, hold_fast (ns) | at least 0 | 0.179, 0.178, 0.368, 0.075 | | | 0.075 ns |
 
-code_spread, idle_drift and wake_settle are rows of our own configuration. wake_settle is not met:
+code_spread, idle_drift, wake_settle and charge_current are rows of our own configuration.
+charge_current holds I1 to the plan's 20 uA within 10%, since the OTA's 40 uA output branches,
+the output swing and the noise budget are sized on it; its figures come from the stretch bench
+of the CI run named below. wake_settle is not met:
 the filter resistors of the mirror's gate lines carry the units' gate leakage, and a wake-up
 starts the lines without that offset, which returns only with the filters' 5 to 9 us
 (`doc/design_notes.rst`, Mirror). It stands in `signoff/pending`. The logic and flow rows run once,
@@ -130,6 +134,25 @@ The single-conversion noise is an estimate from `.noise` (doc/noise.rst). The cr
 supply, temperature and process ranges that CI does not run, and a fixed-seed mismatch record of
 the conversion, are in doc/crossings.rst; they were made on the design before the mirror's
 sinks' feeder moved ahead of the gate filter, and were not rerun since.
+
+## Planted faults
+
+Each `[[fault]]` of a configuration is a patch in `tests/faults/` that signoff applies to a copy
+of the project, and the named row must go from met to missed. In the CI run named below:
+
+| Fault | Check | Result |
+|---|---|---|
+| weak_startup_latch (bias start-up latch too weak) | bias_startup | caught, 6796 ns at slow_cold |
+| late_run (run waits for a third synchroniser flop) | logic_bench | caught, 315 failed checks |
+| iref_diode_one_unit (mirror's iref diode drawn as one unit) | charge_current | caught, 84 to 135 uA |
+| the same fault | inl | not caught: 0.66, 0.66 and 0.63 LSB, inside 1 LSB; a listed miss in `signoff/pending` |
+| c2_narrower_than_c1 (integrator layout) | lvs of `signoff/integrator.toml` | caught |
+
+The iref fault also breaks the transistor conversion at typ (bin 150.3 ps, interior errors 67.5
+and 65.4 ps, `signoff sim signoff/interpolator.toml conversion --corner typ` on a patched copy),
+but a conversion as a fault would add 16 minutes of CPU to CI. The model's INL of 0.66 LSB
+(64 ps) at typ is close to those interior errors after the same two-point calibration, so the
+model follows the bent charge; the INL limit of 1 LSB is looser than the 35 ps error rows.
 
 ## Layout
 
