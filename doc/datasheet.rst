@@ -155,8 +155,8 @@ mirror changed. The source column says what was simulated:
      - %
      - at most 3
      - T
-   * - Charge current I1p + I1n, nominal devices (stretch bench of the CI run at the end of
-       this section)
+   * - Charge current I1p + I1n, nominal devices (stretch bench of ``.ci/run`` on a fresh clone
+       of commit 3ebf42e)
      - 38.61
      - 39.10
      - 39.28
@@ -346,10 +346,12 @@ channel's code (Power and power-down).
 The logic bench around the model (``tb/logic_tb.sv``) reports no failed check and no unknown
 output after reset. The model's crossings differ from the transistors' by 0.1 to 1.7 ps of hit
 time at typ, 0.9 to 9.9 ps at slow_cold and 2.0 to 9.0 ps at fast_hot over the conversion bench's
-five hits, noise off (``make agreement`` at commit AGREEMENT_COMMIT; the transistors run the
-conversion deck in two parts side by side, the first two hits and the last three moved earlier
-by 40 CMFB phase periods), and a hit 30 ps inside each end of the model's window ends its charge at the
-same clock edge in both views (``doc/agreement.rst``). The specification states the agreement at
+five hits, noise off, and a hit 30 ps inside each end of the model's window ends its charge at
+the same clock edge in both views (``make agreement`` at commit 3ebf42e, ``doc/agreement.rst``).
+The transistors run the conversion deck in two parts side by side: the first two hits, and the
+last three moved earlier by 40 CMFB phase periods. The first part's crossings lie within 0.011
+period (1.1 ps of hit time) of the same hits in the five-hit deck; up to that time the two runs
+differ only in tstop, which sets ngspice's time steps. The specification states the agreement at
 typ, and ``doc/agreement.rst`` holds the other two corners to the same 24 ps. The figures of the
 model bench at the three corners, from which the min and max above are taken, are INL 0.051,
 0.113 and 0.095 LSB, DNL 0.031, 0.030 and 0.026 LSB and rms 29.6, 30.6 and 29.2 ps at typ,

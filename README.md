@@ -61,11 +61,13 @@ bench converts on a settled channel: the conversion bench holds the channel's pd
 starts from its converged operating point, and the wake bench compares its woken channel with the
 same channel held awake. No bench's operating point needs ngspice's transient fallback. The model
 rows come from the real-number model, whose parameters the model bench takes from block runs of
-the same transistors at the same corner. Each figure comes from `signoff sim
-signoff/interpolator.toml BENCH --corner C` at commit 6ee8cff, at typ (tt, 1.2 V, 25 C), slow_cold
-(ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The flow rows and
-the integrator's own margin come from commit 2e610d3, whose controller and integrator are the
-same. CI repeats every one of them. The datasheet (`doc/datasheet.rst`) has the full table.
+the same transistors at the same corner. Each figure comes from `.ci/run` on a fresh clone of
+commit 3ebf42e (`signoff run signoff/interpolator.toml` inside `make check`), at typ (tt, 1.2 V,
+25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+Every row but model_agreement and charge_current has the same figure as in the runs of one bench
+at one corner (`signoff sim signoff/interpolator.toml BENCH --corner C`) at commit 6ee8cff; the
+agreement moved from 2.2 to 1.7 ps at typ when its transistors came to run in two parts. The
+integrator's own margin comes from commit 2e610d3, whose integrator is the same. The datasheet (`doc/datasheet.rst`) has the full table.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
@@ -96,7 +98,7 @@ same. CI repeats every one of them. The datasheet (`doc/datasheet.rst`) has the 
 code_spread, idle_drift, wake_settle and charge_current are rows of our own configuration.
 charge_current holds I1 to the plan's 20 uA within 10%, since the OTA's 40 uA output branches,
 the output swing and the noise budget are sized on it; its figures come from the stretch bench
-of the CI run named below. wake_settle is not met:
+of that run. wake_settle is not met:
 the filter resistors of the mirror's gate lines carry the units' gate leakage, and a wake-up
 starts the lines without that offset, which returns only with the filters' 5 to 9 us
 (`doc/design_notes.rst`, Mirror). It stands in `signoff/pending`. The logic and flow rows run once,
@@ -196,13 +198,17 @@ picture of the layout, `make plots` the datasheet's plots (it installs matplotli
 project's venv), and `python3 scripts/noise_budget.py --corner C --run` the noise estimate of
 doc/noise.rst.
 
-`.ci/run` installs what it needs and calls `make check`. A conversion of five hits takes about
-16 min of CPU alone, a wake run two decks of about 6 min side by side, an agreement run a
-conversion beside its window deck and block runs, a model run about 10 min, the flow about
-1.5 min and a stability run about 25 s. On a fresh clone of commit 0119b60 with 8 cores the spec
-group of `signoff run signoff/interpolator.toml` took 1812 s of wall time, and the conversions
-up to 28 min each on the loaded machine, so the whole of CI takes about 37 minutes, over the
-specification's aim of 30.
+`.ci/run` installs what it needs and calls `make check`. CPU per run on the fresh clone of
+3ebf42e, 8 cores, with the machine loaded by the other runs: a conversion of five hits 1372,
+1382 and 1456 s at typ, slow_cold and fast_hot; a wake run two decks of 660 to 700 s side by
+side; the agreement 2050 s in six runs, its conversion in two parts of 2.8 and 3.8 us side by
+side, so that it took 787 s of wall time (it took about 880 s of wall time as one part); a model
+run 275 to 327 s in its three transient block runs, beside its .noise decks, and about 90 s of
+Icarus; a stretch sample 22 to 28 s (the CMFB settles over four phase periods where it took
+nine); a power-down run 147 to 165 s. The spec group took 1659 s of wall time, the planted
+faults 383 s after it, and the whole of CI 2077 s, over the specification's aim of 30 minutes
+on this machine. The power-down bench, unchanged, took 109 to 149 s a run on the fresh clone of
+0119b60 a few hours earlier, so the machine ran about 20% slower for this run.
 
 `signoff` is a tool that the project needs. It judges the benches against the locked limits in
 `signoff/interpolator.limits.toml` and `signoff/integrator.limits.toml`, copies of the
