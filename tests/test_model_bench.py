@@ -333,6 +333,14 @@ def test_hit_measures_cover_the_part_only():
     assert "_4" not in text
 
 
+def test_hit_measures_are_those_of_the_conversion_bench():
+    # The agreement's parts measure each hit as the conversion bench does, line for line.
+    bench = set((model_bench.ROOT / "benches/conversion_codes.inc").read_text().splitlines())
+    generated = model_bench.hit_measures(5).splitlines()
+    assert len(generated) == 30
+    assert [line for line in generated if line not in bench] == []
+
+
 def test_joined_hits_restore_the_deck_order_both_ways():
     parts = [{"hits": [1, 2]}, {"hits": [3, 4, 5]}]
     first = {"tint_1_ns": 8.6, "x_1": 74.7, "tint_2_ns": 7.3, "x_2": 65.1, "transient_op": 0.0}

@@ -140,7 +140,9 @@ sinks' feeder moved ahead of the gate filter, and were not rerun since.
 ## Planted faults
 
 Each `[[fault]]` of a configuration is a patch in `tests/faults/` that signoff applies to a copy
-of the project, and the named row must go from met to missed. In the CI run named below:
+of the project, and the named row must go from met to missed. In the CI run of 3ebf42e named
+under Use (transistor rows with the integrator extracted and the other cells as schematics, inl
+on the model):
 
 | Fault | Check | Result |
 |---|---|---|
@@ -151,10 +153,13 @@ of the project, and the named row must go from met to missed. In the CI run name
 | c2_narrower_than_c1 (integrator layout) | lvs of `signoff/integrator.toml` | caught |
 
 The iref fault also breaks the transistor conversion at typ (bin 150.3 ps, interior errors 67.5
-and 65.4 ps, `signoff sim signoff/interpolator.toml conversion --corner typ` on a patched copy),
+and 65.4 ps, `signoff sim signoff/interpolator.toml conversion --corner typ` on a patched copy
+of befbe1c, integrator extracted),
 but a conversion as a fault would add 16 minutes of CPU to CI. The model's INL of 0.66 LSB
 (64 ps) at typ is close to those interior errors after the same two-point calibration, so the
-model follows the bent charge; the INL limit of 1 LSB is looser than the 35 ps error rows.
+model follows the bent charge; the INL limit of 1 LSB is looser than the 35 ps error rows. The
+specification asks for a circuit fault that moves a figure of the model past its limit, and that
+stays open until one is found.
 
 ## Layout
 
