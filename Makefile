@@ -13,7 +13,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS) $(TOP)))
 COSIM    := build/cosim/controller_cosim.so
-LAYOUTS  := build/layout/integrator.gds
+LAYOUTS  := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
 KLAYOUT  := HOME=$(XSCHEM_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
 .PHONY: all netlists cosim layout layout-png test signoff check demo clean crossings mismatch plots
@@ -40,7 +40,7 @@ $(COSIM): rtl/controller_cosim.v rtl/controller.sv
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@) $(XSCHEM_HOME)
 	$(KLAYOUT) -r $<
 	@test -f $@
