@@ -16,9 +16,9 @@ COSIM    := build/cosim/controller_cosim.so
 LAYOUTS  := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
 KLAYOUT  := HOME=$(XSCHEM_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all netlists cosim layout layout-png test signoff check demo clean crossings mismatch plots
+.PHONY: all netlists cosim layout extracted layout-png test signoff check demo clean crossings mismatch plots
 
-all: netlists cosim layout
+all: netlists cosim layout extracted
 
 netlists: $(NETLISTS)
 
@@ -38,18 +38,31 @@ $(COSIM): rtl/controller_cosim.v rtl/controller.sv
 	cd $(dir $@) && ngspice -b -q $(VLNGGEN) $(CURDIR)/rtl/controller_cosim.v $(CURDIR)/rtl/controller.sv
 	@test -f $@
 
+# The channel's benches simulate each drawn cell extracted, with its parallel fingers joined
+MERGED  := $(patsubst build/layout/%.gds,build/merged/%.spice,$(LAYOUTS))
+
 layout: $(LAYOUTS)
+
+extracted: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@) $(XSCHEM_HOME)
 	$(KLAYOUT) -r $<
 	@test -f $@
 
-# A picture of the drawn integrator for the documents
-layout-png: doc/integrator_layout.png
+# Pictures of the drawn cells for the documents: the integrator, and the mirror beside it at one scale
+layout-png: doc/integrator_layout.png doc/mirror_layout.png
 
 doc/integrator_layout.png: scripts/layout_png.py build/layout/integrator.gds
 	$(KLAYOUT) -rd gds=build/layout/integrator.gds -rd png=$@ -r scripts/layout_png.py
+
+doc/mirror_layout.png: scripts/layout_png.py build/layout/mirror.gds build/layout/integrator.gds
+	$(KLAYOUT) -rd gds=build/layout/mirror.gds,build/layout/integrator.gds -rd png=$@ -r scripts/layout_png.py
 
 $(PYTHON):
 	python3 -m venv $(VENV)

@@ -21,12 +21,12 @@ C {iopin.sym} 6350 190 0 0 {name=p14 lab=sumn}
 C {iopin.sym} 6350 -670 0 0 {name=p15 lab=hit_seen}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -880 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L, fast input} 20 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -460 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {min L, fast input} 20 -424 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -460 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, so a short hit keeps its width} 20 -424 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -880 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives NAND3 and delay line} 320 -844 0 0 0.2 0.2 {}
+T {drives the flop clocks} 320 -844 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -460 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives NAND3 and delay line} 320 -424 0 0 0.2 0.2 {}
+T {drives the flop clocks} 320 -424 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -80 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min size logic} 20 -44 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,46 +47,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1130 -80 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 mode
 T {min size logic} 1170 -44 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1130 280 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min size logic} 1170 316 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -880 0 0 {name=M15 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, pulse width} 720 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -460 0 0 {name=M16 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long L, pulse width} 720 -424 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 930 -880 0 0 {name=M17 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, pulse width} 970 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 930 -460 0 0 {name=M18 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long L, pulse width} 970 -424 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -880 0 0 {name=M19 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, pulse width} 1220 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -460 0 0 {name=M20 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long L, pulse width} 1220 -424 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -880 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND3 pull-up} 1820 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -880 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND3 pull-up} 1580 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -880 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND3 pull-up} 2060 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -700 0 0 {name=M24 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {late input on top, fast} 1820 -664 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -580 0 0 {name=M25 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3-stack, wide} 1820 -544 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -460 0 0 {name=M26 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3-stack, wide} 1820 -424 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -880 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND2 pull-up} 2420 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -880 0 1 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND2 pull-up} 2620 -844 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -580 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2-stack} 2420 -544 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -460 0 1 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2-stack} 2380 -424 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3020 -880 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND2 pull-up} 3060 -844 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -880 0 1 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND2 pull-up} 3260 -844 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -580 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2-stack} 3060 -544 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -460 0 1 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2-stack} 3020 -424 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3580 -880 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drives 10 fF bridge input} 3620 -844 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -460 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,14 +123,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5520 400 0 1 {name=M71 l=0.25u w=0.5u ng=1 m=1 mo
 T {0.3 uA, small charge} 5480 450 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 400 0 0 {name=M72 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {twin of the sum switch} 5220 436 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5950 260 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-T {summing node wiring} 5990 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6150 260 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {summing node wiring} 6190 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 130 -590 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-T {hit path wiring} 170 -554 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 430 -590 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-T {hit path to NAND3 and delay line} 470 -554 0 0 0.2 0.2 {}
 N -40 -880 -40 -670 {}
 N -40 -670 -40 -460 {}
 N 0 -850 0 -670 {}
@@ -190,104 +142,8 @@ N 300 -430 300 -360 {}
 N 300 -460 300 -430 {}
 N 0 -670 130 -670 {}
 N 130 -670 260 -670 {}
-N 130 -620 130 -670 {}
 N 300 -670 430 -670 {}
 N 430 -670 560 -670 {}
-N 430 -620 430 -670 {}
-N 660 -880 660 -670 {}
-N 660 -670 660 -460 {}
-N 700 -850 700 -670 {}
-N 700 -670 700 -490 {}
-N 700 -880 700 -910 {}
-N 700 -430 700 -360 {}
-N 700 -460 700 -430 {}
-N 560 -670 660 -670 {}
-N 910 -880 910 -670 {}
-N 910 -670 910 -460 {}
-N 950 -850 950 -670 {}
-N 950 -670 950 -490 {}
-N 950 -880 950 -910 {}
-N 950 -430 950 -360 {}
-N 950 -460 950 -430 {}
-N 700 -670 910 -670 {}
-N 1160 -880 1160 -670 {}
-N 1160 -670 1160 -460 {}
-N 1200 -850 1200 -670 {}
-N 1200 -670 1200 -490 {}
-N 1200 -880 1200 -910 {}
-N 1200 -430 1200 -360 {}
-N 1200 -460 1200 -430 {}
-N 950 -670 1160 -670 {}
-N 1800 -910 1800 -1000 {}
-N 2040 -910 2040 -1000 {}
-N 1800 -430 1800 -360 {}
-N 1800 -880 1800 -910 {}
-N 1560 -880 1560 -910 {}
-N 2040 -880 2040 -910 {}
-N 1800 -700 1900 -700 {}
-N 1800 -580 1900 -580 {}
-N 1800 -460 1800 -430 {}
-N 1200 -670 1480 -670 {}
-N 1480 -670 1520 -670 {}
-N 1520 -880 1520 -670 {}
-N 1520 -670 1520 -580 {}
-N 1520 -580 1760 -580 {}
-N 560 -670 560 -960 {}
-N 560 -960 1760 -960 {}
-N 1760 -960 1760 -880 {}
-N 1760 -880 1760 -700 {}
-N 2000 -880 1970 -880 {}
-N 1760 -460 1730 -460 {}
-N 1560 -850 1560 -810 {}
-N 1560 -810 1800 -810 {}
-N 1800 -810 2040 -810 {}
-N 2040 -810 2040 -850 {}
-N 1800 -850 1800 -810 {}
-N 1800 -810 1800 -730 {}
-N 1800 -670 1800 -610 {}
-N 1800 -550 1800 -490 {}
-N 2040 -810 2120 -810 {}
-N 2120 -810 2120 -740 {}
-N 2120 -740 2360 -740 {}
-N 2400 -910 2400 -1000 {}
-N 2640 -910 2640 -1000 {}
-N 3040 -910 3040 -1000 {}
-N 3280 -910 3280 -1000 {}
-N 2400 -430 2400 -360 {}
-N 3040 -430 3040 -360 {}
-N 2400 -880 2400 -910 {}
-N 2640 -880 2640 -910 {}
-N 2400 -580 2500 -580 {}
-N 2400 -460 2400 -430 {}
-N 3040 -880 3040 -910 {}
-N 3280 -880 3280 -910 {}
-N 3040 -580 3140 -580 {}
-N 3040 -460 3040 -430 {}
-N 2360 -880 2360 -740 {}
-N 2360 -740 2360 -580 {}
-N 2400 -850 2400 -810 {}
-N 2400 -810 2640 -810 {}
-N 2640 -810 2640 -850 {}
-N 2400 -610 2400 -810 {}
-N 2400 -550 2400 -490 {}
-N 2640 -810 2760 -810 {}
-N 2760 -810 2760 -760 {}
-N 2760 -760 3000 -760 {}
-N 2680 -880 2720 -880 {}
-N 2720 -880 2720 -650 {}
-N 2720 -650 2720 -460 {}
-N 2720 -460 2440 -460 {}
-N 3000 -880 3000 -760 {}
-N 3000 -760 3000 -580 {}
-N 3040 -850 3040 -810 {}
-N 3040 -810 3280 -810 {}
-N 3280 -810 3280 -850 {}
-N 3040 -610 3040 -650 {}
-N 3040 -650 3040 -810 {}
-N 3040 -550 3040 -490 {}
-N 3040 -650 2720 -650 {}
-N 3320 -880 3350 -880 {}
-N 3080 -460 3110 -460 {}
 N 3560 -880 3560 -670 {}
 N 3560 -670 3560 -460 {}
 N 3600 -850 3600 -670 {}
@@ -296,7 +152,6 @@ N 3600 -910 3600 -1000 {}
 N 3600 -880 3600 -910 {}
 N 3600 -430 3600 -360 {}
 N 3600 -460 3600 -430 {}
-N 3280 -810 3560 -810 {}
 N 3600 -670 6350 -670 {}
 N -500 -1000 3700 -1000 {}
 N -500 -360 3700 -360 {}
@@ -498,38 +353,12 @@ N 5950 130 6350 130 {}
 N 4100 190 5200 190 {}
 N 5200 190 6150 190 {}
 N 6150 190 6350 190 {}
-N 5950 230 5950 130 {}
-N 6150 230 6150 190 {}
 N -500 -300 5350 -300 {}
 N -500 -260 3950 -260 {}
 N -500 600 3950 600 {}
 N -500 640 5350 640 {}
 C {lab_wire.sym} 90 -670 0 0 {name=l1 sig_type=std_logic lab=hit_b}
-C {gnd.sym} 130 -560 0 0 {name=l2 lab=vss global=false}
 C {lab_wire.sym} 400 -670 0 0 {name=l3 sig_type=std_logic lab=hit_buf}
-C {gnd.sym} 430 -560 0 0 {name=l4 lab=vss global=false}
-C {vdd.sym} 700 -910 0 0 {name=l5 lab=vddd global=false}
-C {lab_wire.sym} 800 -670 0 1 {name=l6 sig_type=std_logic lab=hit_delay1}
-C {vdd.sym} 950 -910 0 0 {name=l7 lab=vddd global=false}
-C {lab_wire.sym} 1050 -670 0 1 {name=l8 sig_type=std_logic lab=hit_delay2}
-C {vdd.sym} 1200 -910 0 0 {name=l9 lab=vddd global=false}
-C {lab_wire.sym} 1300 -670 0 1 {name=l10 sig_type=std_logic lab=hit_late_b}
-C {vdd.sym} 1560 -910 0 0 {name=l11 lab=vddd global=false}
-C {gnd.sym} 1900 -700 0 0 {name=l12 lab=vss global=false}
-C {gnd.sym} 1900 -580 0 0 {name=l13 lab=vss global=false}
-C {lab_pin.sym} 1970 -880 0 0 {name=l14 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1730 -460 0 0 {name=l15 sig_type=std_logic lab=enable}
-C {lab_wire.sym} 1800 -640 0 0 {name=l16 sig_type=std_logic lab=set_mid1}
-C {lab_wire.sym} 1800 -520 0 0 {name=l17 sig_type=std_logic lab=set_mid2}
-C {lab_wire.sym} 2200 -740 0 0 {name=l18 sig_type=std_logic lab=set_b}
-C {gnd.sym} 2500 -580 0 0 {name=l19 lab=vss global=false}
-C {gnd.sym} 3140 -580 0 0 {name=l20 lab=vss global=false}
-C {lab_wire.sym} 2400 -520 0 0 {name=l21 sig_type=std_logic lab=latch_mid}
-C {lab_wire.sym} 2880 -760 0 1 {name=l22 sig_type=std_logic lab=latch}
-C {lab_wire.sym} 3040 -520 0 0 {name=l23 sig_type=std_logic lab=clear_mid}
-C {lab_pin.sym} 3350 -880 0 1 {name=l24 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 3110 -460 0 1 {name=l25 sig_type=std_logic lab=enable}
-C {lab_wire.sym} 3440 -810 0 1 {name=l26 sig_type=std_logic lab=latch_b}
 C {vdd.sym} 400 40 0 0 {name=l27 lab=vddd global=false}
 C {lab_wire.sym} 120 100 0 1 {name=l28 sig_type=std_logic lab=arm_b}
 C {lab_pin.sym} 260 40 0 0 {name=l29 sig_type=std_logic lab=pd}
@@ -607,18 +436,12 @@ C {lab_pin.sym} 5200 320 0 1 {name=l100 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 5500 20 0 0 {name=l101 sig_type=std_logic lab=vcm}
 C {lab_wire.sym} 4200 130 0 1 {name=l102 sig_type=std_logic lab=sump}
 C {lab_wire.sym} 4200 190 0 1 {name=l103 sig_type=std_logic lab=sumn}
-C {gnd.sym} 5950 290 0 0 {name=l104 lab=vss global=false}
-C {gnd.sym} 6150 290 0 0 {name=l105 lab=vss global=false}
-T {HIT RECEIVER} -60 -1060 0 0 0.3 0.3 {layer=4}
-T {SET PULSE} 640 -1060 0 0 0.3 0.3 {layer=4}
-T {HIT LATCH} 2340 -1060 0 0 0.3 0.3 {layer=4}
 T {ARM AND POWER-DOWN} 20 -180 0 0 0.3 0.3 {layer=4}
 T {RUN RECEIVER} 920 -180 0 0 0.3 0.3 {layer=4}
 T {CHARGE AND RUNDOWN} 1520 -180 0 0 0.3 0.3 {layer=4}
 T {SWITCH DRIVERS} 3560 -230 0 0 0.3 0.3 {layer=4}
 T {I1 SWITCHES} 3760 -230 0 0 0.3 0.3 {layer=4}
 T {I2 SWITCHES} 5160 -350 0 0 0.3 0.3 {layer=4}
-T {WIRE LOADS} 5910 360 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NAND2 pull-up} 140 1236 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -715,3 +538,150 @@ C {lab_wire.sym} 220 1270 0 0 {name=lw0a sig_type=std_logic lab=phi1_nand}
 C {lab_wire.sym} 120 1400 0 1 {name=lw0b sig_type=std_logic lab=phi1_mid}
 C {lab_wire.sym} 220 1870 0 0 {name=lw1a sig_type=std_logic lab=phi2_nand}
 C {lab_wire.sym} 120 2000 0 1 {name=lw1b sig_type=std_logic lab=phi2_mid}
+N 560 -670 560 -740 {}
+N 750 -700 750 -740 {}
+C {lab_pin.sym} 750 -740 0 1 {name=l901 sig_type=std_logic lab=enable}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -670 0 0 {name=MA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master pass} 740 -634 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -670 0 1 {name=MA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master pass} 760 -634 0 1 0.2 0.2 {}
+N 720 -700 780 -700 {}
+N 720 -640 780 -640 {}
+N 720 -670 740 -670 {}
+C {lab_pin.sym} 740 -670 0 1 {name=l902 sig_type=std_logic lab=vddd}
+N 780 -670 760 -670 {}
+C {lab_pin.sym} 760 -670 0 0 {name=l903 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -670 0 0 {name=l904 sig_type=std_logic lab=hit_buf}
+C {lab_pin.sym} 820 -670 0 1 {name=l905 sig_type=std_logic lab=hit_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -670 0 0 {name=MA8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak hold} 940 -634 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -670 0 1 {name=MA7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak hold} 960 -634 0 1 0.2 0.2 {}
+N 920 -700 980 -700 {}
+N 920 -640 980 -640 {}
+N 920 -670 940 -670 {}
+C {lab_pin.sym} 940 -670 0 1 {name=l906 sig_type=std_logic lab=vddd}
+N 980 -670 960 -670 {}
+C {lab_pin.sym} 960 -670 0 0 {name=l907 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 -670 0 0 {name=l908 sig_type=std_logic lab=hit_b}
+C {lab_pin.sym} 1020 -670 0 1 {name=l909 sig_type=std_logic lab=hit_buf}
+N 780 -640 920 -640 {}
+C {lab_wire.sym} 850 -640 0 0 {name=l910 sig_type=std_logic lab=m}
+N 980 -640 1120 -640 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -880 0 0 {name=MA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min size} 1180 -844 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -460 0 0 {name=MA4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min size} 1180 -424 0 0 0.2 0.2 {}
+N 1160 -910 1160 -1000 {}
+N 1160 -880 1160 -910 {}
+N 1160 -850 1160 -490 {}
+N 1160 -460 1160 -430 {}
+N 1160 -430 1160 -360 {}
+N 1120 -880 1120 -460 {}
+N 1160 -670 1320 -670 {}
+C {lab_wire.sym} 1240 -670 0 0 {name=l911 sig_type=std_logic lab=m_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -880 0 0 {name=MA5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the slave} 1380 -844 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -460 0 0 {name=MA6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min size} 1380 -424 0 0 0.2 0.2 {}
+N 1360 -910 1360 -1000 {}
+N 1360 -880 1360 -910 {}
+N 1360 -850 1360 -490 {}
+N 1360 -460 1360 -430 {}
+N 1360 -430 1360 -360 {}
+N 1320 -880 1320 -460 {}
+C {lab_wire.sym} 950 -700 0 0 {name=l912 sig_type=std_logic lab=m_f}
+C {lab_wire.sym} 1360 -760 0 1 {name=l913 sig_type=std_logic lab=m_f}
+N 1360 -700 1540 -700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -670 0 0 {name=MA10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast slave pass} 1560 -634 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -670 0 1 {name=MA9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast slave pass} 1580 -634 0 1 0.2 0.2 {}
+N 1540 -700 1600 -700 {}
+N 1540 -640 1600 -640 {}
+N 1540 -670 1560 -670 {}
+C {lab_pin.sym} 1560 -670 0 1 {name=l914 sig_type=std_logic lab=vddd}
+N 1600 -670 1580 -670 {}
+C {lab_pin.sym} 1580 -670 0 0 {name=l915 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 -670 0 0 {name=l916 sig_type=std_logic lab=hit_b}
+C {lab_pin.sym} 1640 -670 0 1 {name=l917 sig_type=std_logic lab=hit_buf}
+N 1600 -640 1760 -640 {}
+C {lab_wire.sym} 1680 -640 0 0 {name=l918 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -880 0 0 {name=MA11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min size} 1820 -844 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -880 0 1 {name=MA12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min size} 1820 -844 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -580 0 0 {name=MA13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast fall} 1820 -544 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -460 0 0 {name=MA14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast fall} 1820 -424 0 0 0.2 0.2 {}
+N 1800 -910 1800 -1000 {}
+N 1800 -880 1800 -910 {}
+N 1840 -910 1840 -1000 {}
+N 1840 -880 1840 -910 {}
+N 1800 -850 1800 -810 {}
+N 1800 -810 1840 -810 {}
+N 1840 -810 1840 -850 {}
+N 1800 -810 1800 -610 {}
+C {lab_wire.sym} 1800 -760 0 0 {name=l919 sig_type=std_logic lab=y}
+N 1800 -550 1800 -490 {}
+C {lab_wire.sym} 1800 -520 0 0 {name=l920 sig_type=std_logic lab=y_mid}
+N 1800 -580 1820 -580 {}
+C {lab_pin.sym} 1820 -580 0 1 {name=l921 sig_type=std_logic lab=vss}
+N 1800 -460 1800 -430 {}
+N 1800 -430 1800 -360 {}
+N 1760 -880 1760 -580 {}
+C {lab_pin.sym} 1880 -880 0 1 {name=l922 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1760 -460 0 0 {name=l923 sig_type=std_logic lab=enable}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -880 0 0 {name=MA15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak hold} 2040 -844 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -460 0 0 {name=MA16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak hold} 2040 -424 0 0 0.2 0.2 {}
+N 2020 -910 2020 -1000 {}
+N 2020 -880 2020 -910 {}
+N 2020 -850 2020 -490 {}
+N 2020 -460 2020 -430 {}
+N 2020 -430 2020 -360 {}
+N 1980 -880 1980 -460 {}
+N 1800 -700 1980 -700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -670 0 0 {name=MA18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold pass} 2200 -634 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 -670 0 1 {name=MA17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pass} 2220 -634 0 1 0.2 0.2 {}
+N 2180 -700 2240 -700 {}
+N 2180 -640 2240 -640 {}
+N 2180 -670 2200 -670 {}
+C {lab_pin.sym} 2200 -670 0 1 {name=l924 sig_type=std_logic lab=vddd}
+N 2240 -670 2220 -670 {}
+C {lab_pin.sym} 2220 -670 0 0 {name=l925 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 -670 0 0 {name=l926 sig_type=std_logic lab=hit_buf}
+C {lab_pin.sym} 2280 -670 0 1 {name=l927 sig_type=std_logic lab=hit_b}
+N 2020 -700 2180 -700 {}
+C {lab_wire.sym} 2100 -700 0 0 {name=l928 sig_type=std_logic lab=s_f}
+C {lab_wire.sym} 2210 -640 0 0 {name=l929 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -880 0 0 {name=MA19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min size} 2480 -844 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -460 0 0 {name=MA20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min size} 2480 -424 0 0 0.2 0.2 {}
+N 2460 -910 2460 -1000 {}
+N 2460 -880 2460 -910 {}
+N 2460 -850 2460 -490 {}
+N 2460 -460 2460 -430 {}
+N 2460 -430 2460 -360 {}
+N 2420 -880 2420 -460 {}
+C {lab_wire.sym} 2420 -760 0 0 {name=l930 sig_type=std_logic lab=y}
+C {lab_wire.sym} 2460 -760 0 1 {name=l931 sig_type=std_logic lab=latch}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -880 0 0 {name=MA21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives ten gates} 2680 -844 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -460 0 0 {name=MA22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives ten gates} 2680 -424 0 0 0.2 0.2 {}
+N 2660 -910 2660 -1000 {}
+N 2660 -880 2660 -910 {}
+N 2660 -850 2660 -490 {}
+N 2660 -460 2660 -430 {}
+N 2660 -430 2660 -360 {}
+N 2620 -880 2620 -460 {}
+N 2460 -670 2620 -670 {}
+N 2660 -670 3560 -670 {}
+C {lab_wire.sym} 3300 -670 0 0 {name=l932 sig_type=std_logic lab=latch_b}
+T {HIT CAPTURE FLOP} 640 -1060 0 0 0.3 0.3 {layer=4}

@@ -1,9 +1,12 @@
 import pya
 
-# klayout -rd gds=... -rd png=... sets these
-GDS = globals().get('gds', 'build/layout/integrator.gds')
+# klayout -rd gds=... -rd png=... sets these; several GDS, separated by commas, are drawn side by
+# side at one scale
+GDS = globals().get('gds', 'build/layout/integrator.gds').split(',')
 PNG = globals().get('png', 'doc/integrator_layout.png')
 WIDTH, HEIGHT = 640, 860
+ROW_HEIGHT = 520          # pixels of a picture of several layouts
+GAP = 10.0                # um between them
 
 # LAYERS as source, colour and stipple (0 solid, 1 hollow, others hatched)
 LAYERS = [
@@ -21,7 +24,24 @@ LAYERS = [
 ]
 
 view = pya.LayoutView()
-view.load_layout(GDS, False)
+if len(GDS) == 1:
+    view.load_layout(GDS[0], False)
+else:
+    layout = pya.Layout()
+    figure = layout.create_cell('figure')
+    x = 0.0
+    for path in GDS:
+        part = pya.Layout()
+        part.read(path)
+        cell = layout.create_cell(part.top_cell().name)
+        cell.copy_tree(part.top_cell())
+        bounds = cell.dbbox()
+        figure.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - bounds.left, -bounds.bottom)))
+        x += bounds.width() + GAP
+    bounds = figure.dbbox()
+    HEIGHT = ROW_HEIGHT
+    WIDTH = int(HEIGHT * bounds.width() / bounds.height() * 1.05)
+    view.show_layout(layout, False)
 view.max_hier()
 view.clear_layers()
 for source, colour, stipple in LAYERS:

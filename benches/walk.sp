@@ -1,0 +1,106 @@
+gleam-stretch crossing against hit width on a settled channel, whole channel with the co-simulated controller
+.include ../build/netlist/interpolator.spice
+.include controller.inc
+.include bias_dac.inc
+.include settled_start.inc
+
+* TIMING
+* Five hits of one interval and one CMFB phase state (E2 a multiple of 8 cycles apart), 20 ns
+* wide first and last, 0.3, 1 and 3 ns wide between. Each crossing is compared with the mean of
+* the two 20 ns hits, which takes out a drift that is linear in time.
+.param tclk=6.25n t0=2n
+.param n1=160 n2=320 n3=480 n4=640 n5=800
+.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk} e2_5={t0+n5*tclk}
+.param tint=8.652n
+.param w1=20n w2=0.3n w3=1n w4=3n w5=20n
+.param th1={e2_1-tint} th2={e2_2-tint} th3={e2_3-tint} th4={e2_4-tint} th5={e2_5-tint}
+.param tstop={e2_5+0.7u}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+viref viref_supply 0 {vdd}
+vdac dac_supply 0 {vdd}
+
+* REFERENCE CURRENT
+xdac iref viref_supply dac_supply bias_dac
+
+* CLOCK AND HIT
+vclk clk_source 0 pulse(0 {vddd} {t0-50p} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_source clk 50
+* The width is taken between the 50% points of 100 ps edges.
+vhit hit_source 0 pwl(0 0 {th1-50p} 0 {th1+50p} {vddd} {th1+w1-50p} {vddd} {th1+w1+50p} 0
++ {th2-50p} 0 {th2+50p} {vddd} {th2+w2-50p} {vddd} {th2+w2+50p} 0
++ {th3-50p} 0 {th3+50p} {vddd} {th3+w3-50p} {vddd} {th3+w3+50p} 0
++ {th4-50p} 0 {th4+50p} {vddd} {th4+w4-50p} {vddd} {th4+w4+50p} 0
++ {th5-50p} 0 {th5+50p} {vddd} {th5+w5-50p} {vddd} {th5+w5+50p} 0)
+rhit hit_source hit 2k
+* rst_n is released before the first clock edge, so the logic leaves its reset synchroniser
+* at the second edge and acts from the third, as the placement of the hits assumes.
+vrst rst_n 0 pwl(0 0 1n 0 1.1n {vddd})
+vpdreq pd_req 0 0
+
+* CHANNEL
+* The channel never powers down. Its pd pin is held low as a standard-cell output would hold
+* it, so the transient starts from the armed channel's converged operating point, and the
+* controller's pd output drives only a load.
+vpd_hold pd_hold 0 0
+rpd_hold pd_hold pd 2k
+cpd_logic pd_logic 0 10f
+xdut vdd 0 vddd iref hit hit_seen cmp pd arm run reset phi1 phi2 interpolator
+xctl clk rst_n pd_req hit_seen cmp pd_logic arm run reset phi1 phi2 mark valid overflow
++ c7 c6 c5 c4 c3 c2 c1 c0 vlogic controller_bench
+
+* Every controller output is low at the operating point, so reset and the CMFB phases are open.
+xsettle xdut.outp xdut.outn xdut.sump xdut.sumn xdut.cmfb xdut.vcm xdut.xintegrator.cmref settled_start
+
+* Code lines as one number, read as valid falls
+bcode code 0 v=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7))/{vddd}
+
+.save v(clk) v(hit) v(run) v(cmp) v(valid) v(code)
+.tran 0.5n {tstop}
+
+* CROSSINGS, in clock periods after E2
+.meas tran hit_1 when v(hit)={vddd/2} rise=1 from={e2_1-3*tclk} to={e2_1}
+.meas tran hit_2 when v(hit)={vddd/2} rise=1 from={e2_2-3*tclk} to={e2_2}
+.meas tran hit_3 when v(hit)={vddd/2} rise=1 from={e2_3-3*tclk} to={e2_3}
+.meas tran hit_4 when v(hit)={vddd/2} rise=1 from={e2_4-3*tclk} to={e2_4}
+.meas tran hit_5 when v(hit)={vddd/2} rise=1 from={e2_5-3*tclk} to={e2_5}
+.meas tran edge_1 when v(clk)={vddd/2} rise=1 from={e2_1-1n} to={e2_1+1n}
+.meas tran edge_2 when v(clk)={vddd/2} rise=1 from={e2_2-1n} to={e2_2+1n}
+.meas tran edge_3 when v(clk)={vddd/2} rise=1 from={e2_3-1n} to={e2_3+1n}
+.meas tran edge_4 when v(clk)={vddd/2} rise=1 from={e2_4-1n} to={e2_4+1n}
+.meas tran edge_5 when v(clk)={vddd/2} rise=1 from={e2_5-1n} to={e2_5+1n}
+.meas tran run_1 when v(run)={vddd/2} rise=1 from={e2_1} to={e2_1+tclk/2}
+.meas tran run_2 when v(run)={vddd/2} rise=1 from={e2_2} to={e2_2+tclk/2}
+.meas tran run_3 when v(run)={vddd/2} rise=1 from={e2_3} to={e2_3+tclk/2}
+.meas tran run_4 when v(run)={vddd/2} rise=1 from={e2_4} to={e2_4+tclk/2}
+.meas tran run_5 when v(run)={vddd/2} rise=1 from={e2_5} to={e2_5+tclk/2}
+.meas tran cross_1 when v(cmp)={vdd/2} fall=1 from={e2_1} to={e2_1+900n}
+.meas tran cross_2 when v(cmp)={vdd/2} fall=1 from={e2_2} to={e2_2+900n}
+.meas tran cross_3 when v(cmp)={vdd/2} fall=1 from={e2_3} to={e2_3+900n}
+.meas tran cross_4 when v(cmp)={vdd/2} fall=1 from={e2_4} to={e2_4+900n}
+.meas tran cross_5 when v(cmp)={vdd/2} fall=1 from={e2_5} to={e2_5+900n}
+.meas tran x_1 param='(cross_1-edge_1+0*run_1)/tclk'
+.meas tran x_2 param='(cross_2-edge_2+0*run_2)/tclk'
+.meas tran x_3 param='(cross_3-edge_3+0*run_3)/tclk'
+.meas tran x_4 param='(cross_4-edge_4+0*run_4)/tclk'
+.meas tran x_5 param='(cross_5-edge_5+0*run_5)/tclk'
+
+* CODES, read as valid falls
+.meas tran code_1 find v(code) when v(valid)={vddd/2} fall=1 from={e2_1} to={e2_1+900n}
+.meas tran code_2 find v(code) when v(valid)={vddd/2} fall=1 from={e2_2} to={e2_2+900n}
+.meas tran code_3 find v(code) when v(valid)={vddd/2} fall=1 from={e2_3} to={e2_3+900n}
+.meas tran code_4 find v(code) when v(valid)={vddd/2} fall=1 from={e2_4} to={e2_4+900n}
+.meas tran code_5 find v(code) when v(valid)={vddd/2} fall=1 from={e2_5} to={e2_5+900n}
+
+* WALK
+* A crossing one clock period later is one bin (tclk/64) of hit time later. Each hit's own
+* interval is measured, so a source edge that moves shows as an interval, not as walk.
+.meas tran walk_300ps_ps param='((x_2-(x_1+x_5)/2)*tclk/64-((edge_2-hit_2)-(edge_1-hit_1+edge_5-hit_5)/2))*1e12'
+.meas tran walk_1ns_ps param='((x_3-(x_1+x_5)/2)*tclk/64-((edge_3-hit_3)-(edge_1-hit_1+edge_5-hit_5)/2))*1e12'
+.meas tran walk_3ns_ps param='((x_4-(x_1+x_5)/2)*tclk/64-((edge_4-hit_4)-(edge_1-hit_1+edge_5-hit_5)/2))*1e12'
+.meas tran drift_ps param='((x_5-x_1)*tclk/64-((edge_5-hit_5)-(edge_1-hit_1)))*1e12'
+.meas tran walk_ps param='max(max(abs(walk_300ps_ps), abs(walk_1ns_ps)), abs(walk_3ns_ps))'
+.end
