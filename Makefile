@@ -55,14 +55,18 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -r $<
 	@test -f $@
 
-# Pictures of the drawn cells for the documents: the integrator, and the mirror beside it at one scale
-layout-png: doc/integrator_layout.png doc/mirror_layout.png
+# Pictures of the drawn cells for the documents: the integrator, the mirror beside it at one scale,
+# and the steering cell
+layout-png: doc/integrator_layout.png doc/mirror_layout.png doc/steering_layout.png
 
 doc/integrator_layout.png: scripts/layout_png.py build/layout/integrator.gds
 	$(KLAYOUT) -rd gds=build/layout/integrator.gds -rd png=$@ -r scripts/layout_png.py
 
 doc/mirror_layout.png: scripts/layout_png.py build/layout/mirror.gds build/layout/integrator.gds
 	$(KLAYOUT) -rd gds=build/layout/mirror.gds,build/layout/integrator.gds -rd png=$@ -r scripts/layout_png.py
+
+doc/steering_layout.png: scripts/layout_png.py build/layout/steering.gds
+	$(KLAYOUT) -rd gds=build/layout/steering.gds -rd png=$@ -r scripts/layout_png.py
 
 $(PYTHON):
 	python3 -m venv $(VENV)

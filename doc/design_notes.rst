@@ -143,6 +143,16 @@ Steering and stretch bench
 * **The stretch bench did not settle.** The integrator's operating point leaves cmo floating,
   so the outputs start near 1.1 V and disturb the bias lines. The bench holds reset with the
   phases running for 460 ns before the hit.
+* **A short hit lost at slow_cold (DR-34).** The runt bench on the steering cell alone
+  (``signoff sim signoff/steering.toml runt --corner C --schematic``, ideal unit currents,
+  summing nodes held) lost pulses of 140 ps at typ and 210 ps at slow_cold. The set pulse was as
+  short as the hit, and the latch took it through a NAND whose output drove ten gates, so the
+  set had ended before the loop had closed. The hit now clocks an edge-triggered flop whose
+  master holds enable while the hit is low, and whose slave loop drives only one gate and one
+  buffer. The ten loads hang on a buffered latch_b. The hit receiver's NMOS is as wide as its
+  PMOS, so a short pulse keeps its width. The same bench now converts from 80 ps at typ and
+  120 ps at slow_cold, and from 200 ps up the charge starts within 0.26 ps of a 20 ns hit at typ.
+  A hit that is already high when arm rises sets nothing, as before.
 
 Bias
 ----

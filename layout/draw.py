@@ -5,7 +5,7 @@ LAYOUT = None
 TOP = None
 
 LAYERS = {
-    'Activ': (1, 0), 'GatPoly': (5, 0), 'NWell': (31, 0),
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'NWell': (31, 0), 'pSD': (14, 0),
     'Metal1': (8, 0), 'Metal2': (10, 0), 'Metal3': (30, 0), 'Metal4': (50, 0),
     'Metal5': (67, 0), 'TopMetal1': (126, 0),
 }
