@@ -48,7 +48,7 @@ extracted: $(MERGED)
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml scripts/merge_fingers.py
 	@mkdir -p $(dir $@)
 	signoff extract signoff/$*.toml $*
-	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py build/extracted/$*.spice build/netlist/$*.spice $@
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@) $(XSCHEM_HOME)

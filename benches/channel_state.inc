@@ -50,10 +50,11 @@ vleak_n feed_n sumn 0
 lcm cmo cm_settled {path}
 bcm cm_settled 0 v = (v(outp)+v(outn))/2 - v(vcm) + v(xint.cmref)
 
-* HIT LATCH
-* An edge-set latch has two DC solutions. A weak pull to the state's level makes the operating
-* point pick the right one, and carries no current once the latch sits there.
-rlatch xsteer.latch latch_hold 10k
+* HIT CAPTURE FLOP
+* The flop has two DC solutions, and hit is high in the charge state, so its master feeds the
+* slave. A weak pull on the master to the state's level makes the operating point pick the right
+* one, and carries no current once the flop sits there.
+rlatch xsteer.m latch_hold 10k
 vlatch latch_hold 0 {charge*vddd}
 
 * DC PROBES FOR THE AC ANALYSIS
@@ -64,9 +65,10 @@ bprobe_cm probe_cm 0 v = ((v(outp)+v(outn))/2 - v(vcm))*v(probe)
 bprobe_latch probe_latch 0 v = v(hit_seen)*v(probe)
 
 * OPERATING POINT GUESS
-* Eight channels with start-up circuits and an edge-set hit latch need a guess near the
-* typical solution, or the operating point fails or finds the latch cleared.
-.nodeset v(xsteer.latch)={charge*vddd} v(xsteer.latch_b)={(1-charge)*vddd}
+* Eight channels with start-up circuits and a hit capture flop need a guess near the typical
+* solution, or the operating point fails or finds the flop cleared.
+.nodeset v(xsteer.m)={charge*vddd} v(xsteer.m_f)={charge*vddd} v(xsteer.s)={charge*vddd}
++ v(xsteer.y)={(1-charge)*vddd} v(xsteer.latch)={charge*vddd} v(xsteer.latch_b)={(1-charge)*vddd}
 .nodeset v(vbn)=0.370 v(vbp)={vdd-0.521} v(vcn)=0.579 v(vcp)={vdd-0.718} v(vcm)=0.546 v(iref)=0.509
 + v(i1p)={vdd-0.525} v(i1n)=0.513
 .nodeset v(xbias.cn)=0.296 v(xbias.cp)={vdd-0.450} v(xbias.dt)=0.000 v(xbias.fp)=0.206 v(xbias.kick)=0.000

@@ -48,7 +48,8 @@ bhalf half 0 v=v(vddd)/2
 
 * WIDTH SWEEP
 * The charge starts when each summing-node current passes half of I1, and is taken from the
-* hit's own 50% point. A pulse is lost when no charge current flows 2.5 ns after the hit. The last width is the full-width reference.
+* hit's own 50% point. A pulse is lost when no charge current flows 2.5 ns after the hit. The
+* last width is the full-width reference.
 .control
 let fine = 1e-12*vector(39)*10 + 20e-12
 compose long values 500e-12 700e-12 1e-9 2e-9 3e-9 5e-9 20e-9
@@ -117,11 +118,11 @@ end
 let widest_lost_ps = widest_lost*1e12
 let narrowest_converted_ps = narrowest_converted*1e12
 let min_width_ps = minimum*1e12
-let charge_start_ps = reference*1e12
-print widest_lost_ps narrowest_converted_ps min_width_ps lost_above_minimum charge_start_ps
+print widest_lost_ps narrowest_converted_ps min_width_ps lost_above_minimum
 if reference > 0
+  let charge_start_ps = reference*1e12
   let runt_delay_ps = delay_worst*1e12
-  print runt_delay_ps
+  print charge_start_ps runt_delay_ps
 else
   echo "runt: the full-width reference hit was lost"
 end

@@ -337,8 +337,12 @@ integrator extracted and the other cells as schematics.
      - A 150 ps hit was lost at slow_cold, and a 220 ps one started the charge 53 ps late in the
        steering cell alone.
      - serious
-     - Open. The hit latch is to be set from the hit's edge in the drawn steering cell.
-     - ``signoff/pending`` (short_hits).
+     - The hit clocks an edge-triggered flop with a light slave loop, so the set no longer ends
+       with the hit. The stated minimum hit width is 200 ps at every corner. The drawn steering cell
+       alone converts from 110, 150 and 70 ps at typ, slow_cold and fast_hot, and
+       the channel prints the crossing's walk with hit widths of 0.3, 1 and 3 ns against 20 ns.
+     - ``runt_delay`` and ``short_hit_capture`` of ``signoff/steering.toml`` (bench ``runt``),
+       ``hit_width_walk`` (stretch row, bench ``walk``) of ``signoff/interpolator.toml``.
    * - DR-35
      - The model agreed within 13.9 ps at typ but 28.5 ps at fast_hot at four intervals no bench
        uses.

@@ -88,16 +88,44 @@ def test_garbled_device_fails(line):
         merge_fingers.merge(HEADER + line + "\n" + FOOTER)
 
 
+def test_joined_devices_take_unique_schematic_names():
+    schematic = HEADER + (
+        "XM1 b g a vss sg13_lv_nmos w=2u l=0.5u ng=2 m=1\n"
+        "XM2 a g b vss sg13_lv_nmos w=1u l=1u ng=1 m=1\n"
+        "XM3 a g b vss sg13_lv_nmos w=1u l=1u ng=1 m=1\n") + FOOTER
+    text = HEADER + (
+        "X0 a g b vss sg13_lv_nmos w=1u l=0.5u\n"
+        "X1 b g a vss sg13_lv_nmos w=1u l=0.5u\n"
+        "X2 a g b vss sg13_lv_nmos w=1u l=1u\n"
+        "X3 b g a vss sg13_lv_nmos w=1u l=1u\n"
+        "X4 vss vss vss vss sg13_lv_nmos w=1u l=1u\n") + FOOTER
+    names = sorted(device[0] for device in devices(merge_fingers.merge(text, schematic)))
+    # XM2 and XM3 share their nets, so their fingers keep the extracted name
+    assert names == ["X2", "X4", "XM1"]
+
+
+def test_a_device_drawn_in_two_finger_widths_keeps_extracted_names():
+    schematic = HEADER + "XM1 a g b vss sg13_lv_nmos w=3u l=0.5u ng=2 m=1\n" + FOOTER
+    text = HEADER + ("X0 a g b vss sg13_lv_nmos w=1u l=0.5u\n"
+                     "X1 a g b vss sg13_lv_nmos w=2u l=0.5u\n") + FOOTER
+    names = sorted(device[0] for device in devices(merge_fingers.merge(text, schematic)))
+    assert names == ["X0", "X1"]
+
+
 def test_missing_or_empty_input_fails(tmp_path):
     script = Path(merge_fingers.__file__)
-    missing = subprocess.run([sys.executable, str(script), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
-                             capture_output=True)
-    assert missing.returncode != 0
+    good = tmp_path / "good.spice"
+    good.write_text(HEADER + "X0 a g b vss sg13_lv_nmos w=1u l=0.5u\n" + FOOTER)
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
-    result = subprocess.run([sys.executable, str(script), str(empty), str(tmp_path / "out.spice")], capture_output=True)
-    assert result.returncode != 0
-    assert not (tmp_path / "out.spice").exists()
+    out = tmp_path / "out.spice"
+    for arguments in ([tmp_path / "none.spice", good], [good, tmp_path / "none.spice"], [empty, good], [good, empty],
+                      [good]):
+        result = subprocess.run([sys.executable, str(script), *map(str, arguments), str(out)], capture_output=True)
+        assert result.returncode != 0
+        assert not out.exists()
+    result = subprocess.run([sys.executable, str(script), str(good), str(good), str(out)], capture_output=True)
+    assert result.returncode == 0 and out.exists()
 
 
 def test_real_extraction_keeps_widths_and_capacitance(root):
@@ -105,7 +133,7 @@ def test_real_extraction_keeps_widths_and_capacitance(root):
     if not extracted.exists():
         pytest.fail("build/extracted/integrator.spice is missing; run make extracted")
     text = extracted.read_text()
-    merged = merge_fingers.merge(text)
+    merged = merge_fingers.merge(text, (root / "build/netlist/integrator.spice").read_text())
 
     def totals(netlist):
         width, capacitance = {}, 0.0
@@ -137,3 +165,6 @@ def test_real_extraction_keeps_widths_and_capacitance(root):
     for key, width in before[0].items():
         assert after[0][key] == pytest.approx(width)
     assert len(devices(merged)) < len(devices(text))
+    schematic = (root / "build/netlist/integrator.spice").read_text()
+    mos = [line.split()[0] for line in schematic.split("\n") if line.startswith("X") and "sg13_lv_" in line]
+    assert set(mos) <= {device[0] for device in devices(merged)}

@@ -56,8 +56,15 @@ bcm cm_settled 0 v = (v(outp)+v(outn))/2 - v(vcm) + v(xint.cmref)
 iinject_p 0 outp dc 0 ac {inject/2}
 iinject_n 0 outn dc 0 ac {inject/2} 180
 
+* HIT CAPTURE FLOP
+* Held as in the loop states: hit is high in the charge state, so the master feeds the slave,
+* and a weak pull on the master picks the state.
+rlatch xsteer.m latch_hold 10k
+vlatch latch_hold 0 {charge*vddd}
+
 * OPERATING POINT GUESS
-.nodeset v(xsteer.latch)={charge*vddd} v(xsteer.latch_b)={(1-charge)*vddd}
+.nodeset v(xsteer.m)={charge*vddd} v(xsteer.m_f)={charge*vddd} v(xsteer.s)={charge*vddd}
++ v(xsteer.y)={(1-charge)*vddd} v(xsteer.latch)={charge*vddd} v(xsteer.latch_b)={(1-charge)*vddd}
 .nodeset v(vbn)=0.370 v(vbp)={vdd-0.521} v(vcn)=0.579 v(vcp)={vdd-0.718} v(vcm)=0.546 v(iref)=0.509
 + v(i1p)={vdd-0.525} v(i1n)=0.513
 .nodeset v(xbias.cn)=0.296 v(xbias.cp)={vdd-0.450} v(xbias.dt)=0.000 v(xbias.fp)=0.206 v(xbias.kick)=0.000
