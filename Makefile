@@ -14,7 +14,10 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS) $(TOP)))
 COSIM    := build/cosim/controller_cosim.so
 LAYOUTS  := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
-KLAYOUT  := HOME=$(XSCHEM_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+# The kit's PCell library writes its preprocessed modules into TMPDIR under fixed names, so
+# KLayout runs side by side (a fault's build beside another) get a folder each.
+KLAYOUT   = mkdir -p $(CURDIR)/build/tmp/$(notdir $@) && HOME=$(XSCHEM_HOME) TMPDIR=$(CURDIR)/build/tmp/$(notdir $@) \
+            KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
 .PHONY: all netlists cosim layout extracted layout-png test signoff check demo clean crossings mismatch plots
 

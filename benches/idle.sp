@@ -20,6 +20,9 @@ vddd vddd 0 {vddd}
 viref viref_supply 0 {vdd}
 vdac dac_supply 0 {vdd}
 xdac iref viref_supply dac_supply bias_dac
+* The DAC's gate line carries its wiring. Without a capacitor there, the first step of the
+* transient failed on the drawn channel at typ.
+cdac_gate xdac.gate 0 100f
 
 * CONTROL LINES
 * Each leaves as a standard-cell output would: 100 ps edges behind 2 kOhm. phi2 is closed until
