@@ -1,20 +1,20 @@
-gleam-stretch crossing against hit width on a settled channel, whole channel with the co-simulated controller
+gleam-stretch crossings of three hits of one interval on a settled channel, whole channel with the co-simulated controller
 .include ../build/netlist/interpolator.spice
 .include controller.inc
 .include bias_dac.inc
 .include settled_start.inc
 
 * TIMING
-* Five hits of one interval and one CMFB phase state (E2 a multiple of 8 cycles apart), 20 ns
-* wide first and last, 0.3, 1 and 3 ns wide between. Each crossing is compared with the mean of
-* the two 20 ns hits, which takes out a drift that is linear in time.
+* Three hits of one interval and one CMFB phase state (E2 a multiple of 8 cycles apart). The walk
+* bench runs this deck twice, with hits of 0.3, 1 and 3 ns and with hits of 20 ns, and compares
+* the two runs hit by hit, so that the channel's slow drift drops out.
 .param tclk=6.25n t0=2n
-.param n1=160 n2=320 n3=480 n4=640 n5=800
-.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk} e2_4={t0+n4*tclk} e2_5={t0+n5*tclk}
+.param n1=160 n2=320 n3=480
+.param e2_1={t0+n1*tclk} e2_2={t0+n2*tclk} e2_3={t0+n3*tclk}
 .param tint=8.652n
-.param w1=20n w2=0.3n w3=1n w4=3n w5=20n
-.param th1={e2_1-tint} th2={e2_2-tint} th3={e2_3-tint} th4={e2_4-tint} th5={e2_5-tint}
-.param tstop={e2_5+0.7u}
+.param w1=0.3n w2=1n w3=3n
+.param th1={e2_1-tint} th2={e2_2-tint} th3={e2_3-tint}
+.param tstop={e2_3+0.7u}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -30,11 +30,10 @@ xdac iref viref_supply dac_supply bias_dac
 vclk clk_source 0 pulse(0 {vddd} {t0-50p} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_source clk 50
 * The width is taken between the 50% points of 100 ps edges.
-vhit hit_source 0 pwl(0 0 {th1-50p} 0 {th1+50p} {vddd} {th1+w1-50p} {vddd} {th1+w1+50p} 0
+vhit hit_source 0 pwl(0 0
++ {th1-50p} 0 {th1+50p} {vddd} {th1+w1-50p} {vddd} {th1+w1+50p} 0
 + {th2-50p} 0 {th2+50p} {vddd} {th2+w2-50p} {vddd} {th2+w2+50p} 0
-+ {th3-50p} 0 {th3+50p} {vddd} {th3+w3-50p} {vddd} {th3+w3+50p} 0
-+ {th4-50p} 0 {th4+50p} {vddd} {th4+w4-50p} {vddd} {th4+w4+50p} 0
-+ {th5-50p} 0 {th5+50p} {vddd} {th5+w5-50p} {vddd} {th5+w5+50p} 0)
++ {th3-50p} 0 {th3+50p} {vddd} {th3+w3-50p} {vddd} {th3+w3+50p} 0)
 rhit hit_source hit 2k
 * rst_n is released before the first clock edge, so the logic leaves its reset synchroniser
 * at the second edge and acts from the third, as the placement of the hits assumes.

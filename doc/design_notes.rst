@@ -230,6 +230,50 @@ Integrator layout
 * **klayout -t.** In KLayout 0.30 ``-t`` takes no argument, so the technology name was read as a
   layout file. The script selects the technology itself.
 
+Drawn mirror and steering
+-------------------------
+
+* **pSD.b in the steering cell.** The single-column PMOS PCells of a logic row left gaps in pSD
+  under the minimum space, 18 errors in the kit's deck. Each PMOS row gets one pSD strip.
+* **Loop states lost the hit.** The stability bench pulled the old latch node to the state's
+  level. The flop's output is a driven buffer, and its state is held by the master while hit is
+  high, so the bench found the flop clear. The weak pull now sits on the master, in the loop
+  states and the noise decks alike.
+* **Noise sources not found.** The noise estimate names the I1 and I2 devices (``xmirror.xm25``
+  and the rest), and the drawn mirror came back with the extractor's device names. The joined
+  netlists give each device its schematic name where exactly one schematic device has its nets.
+* **Idle bench failed to start at typ.** With the steering cell drawn, the idle bench's operating
+  point came from source stepping, and the transient's first step failed on the bias DAC's gate
+  line, which had no capacitor. The bench's DAC now carries 100 fF of wiring on that line, and
+  the three corners start without a fallback. A typical guess from the loop states converged at
+  typ but failed at slow_cold, and was not kept.
+* **A planted fault's build failed.** Two faults built their copies side by side, and both
+  KLayout runs wrote the kit's preprocessed PCell module under one fixed name in /tmp. Each
+  KLayout run now has a temporary folder of its own.
+
+The rows below compare the CI run of 838528b (mirror and steering as schematics with estimated
+wire loads, the old hit latch, the integrator extracted finger by finger) with ``.ci/run`` on a
+fresh clone of f5723e7 (the three cells extracted, fingers joined, the capture flop), at typ,
+slow_cold and fast_hot. Rows that moved by more than a tenth of their margin:
+
+* **time_error_early and time_error_late at slow_cold**: from -5.64 and 2.83 ps to -1.70 and
+  -2.25 ps (margin about 30 ps). The conversion bench's drift of the crossing offset over 4 us
+  fell from 6.15 to 2.21 ps at the same corner, and the interior errors move with it, because
+  the hits are not in the order of their intervals. The drift's cause is not known.
+* **pm_common_mode_refresh**: from 79.9, 88.0 and 81.1 to 77.1, 84.9 and 78.2 degrees (worst
+  margin 24.9 degrees, now 22.1). pm_common_mode fell by 2.4 to 2.7 degrees as well. The drawn
+  mirror and steering add their extracted capacitance to the summing nodes and the unit outputs
+  in place of the 20 fF estimated on each summing node. The two cells' parts were not run apart.
+* **model_agreement**: from 1.7 to 4.5 ps at typ (margin 19.5 ps). The five hits differ from the
+  transistors by -3.4, -2.4, -3.4, -4.5 and -2.1 ps, a common offset that calibration removes.
+  Its cause was not analysed.
+
+Every other row moved by less than a tenth of its margin: the bins by 0.07 ps at typ and 0.15 ps
+at slow_cold, stretch_spread by 0.06 to 0.10 points (1.05, 1.14 and 0.90%), charge_current by
+0.03 to 0.06 uA, the differential margins by at most 0.8 degrees, inl by 0.04 LSB at fast_hot,
+and bias_startup, power and powerdown_current not at all. The codes of the conversion rose by two
+counts at every corner (105, 91, 134, 120 and 105), because the flop starts the charge earlier.
+
 Schematics
 ----------
 
