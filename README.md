@@ -187,6 +187,44 @@ reach the switches along the outer edges.
 | LVS | 52 devices and 19 ports match |
 | Wiring capacitance, integrator.wiring_fF | 340.5 fF |
 
+The mirror is drawn by `layout/mirror.py` (`doc/mirror_layout.png`, beside the integrator at one
+scale). Each polarity has one array of 15 x 7 single-finger units: the I2 unit at the centre, the
+64 I1 units around it, and a ring of dummies with gate, source and drain on the rail, all gates
+vertical. The cascodes sit above their units in five rows of 13 in the same map, with the I2
+cascode at the centre. The diodes, feeders, power-down switches and the wake timer's devices
+are in seven bias rows below the arrays, interdigitated where two devices share a gate line. The
+filter resistors are rhigh serpentines with a dummy stripe at each end, XR2 and its bypass at the
+left edge and XR1 at the right, and the wake timer's capacitor at the far right. The outputs
+leave on the top edge, at least 10 um from the filtered gate lines and the cascode lines.
+
+The steering cell is drawn by `layout/steering.py` (`doc/steering_layout.png`). Its switch row is
+a mirror image about x = 0, the sump side on the left: each summing node carries one large and
+one small switch and an off twin, so both nodes have the same PMOS and NMOS drain area (0.760 and
+0.380 um2 each). The twins continue the fingers of the switches that they balance. The summing
+nodes, vcm and the four unit currents leave on the top edge. Below the switches sit the switch
+drivers, the hit capture flop and the receivers with the phase gating, in three rows on vddd,
+with their pins on the bottom edge.
+
+| Figure (`signoff run signoff/CELL.toml`, extracted layout) | mirror | steering |
+|---|---|---|
+| Size, area | 247.1 um x 70.1 um, 17319 um2 | 36.2 um x 33.2 um, 1200 um2 |
+| DRC (kit deck, one thread) | no violation | no violation |
+| LVS | 48 devices and 8 ports match | 88 devices and 19 ports match |
+| Devices in the extraction, one a finger | 693 | 116 |
+| Wiring capacitance, CELL.wiring_fF | 1323 fF | 104 fF |
+
+Every bench of the channel simulates the three drawn cells extracted (capacitance only), with
+the parallel fingers of each device joined into one device by `scripts/merge_fingers.py`
+(`make extracted`). The joined device keeps the total width, the junction areas and perimeters of
+its fingers, and its schematic name where exactly one schematic device has its nets. Every
+capacitor is kept. The three drawn cells' 987 extracted devices become 195, and a stretch
+bench sample at typ took 16.9 s in place of 27.7 s with the integrator alone drawn
+(`signoff sim signoff/interpolator.toml stretch --corner typ --samples 0`, the same charge
+current of 39.104 uA and factor of 63.92). The
+kit divides mismatch by the square root of the device area, so a joined device draws the same
+spread as its fingers. The drawn cells' own configurations (`signoff/integrator.toml`,
+`signoff/mirror.toml`, `signoff/steering.toml`) simulate the extraction finger by finger.
+
 ## Use
 
 Two commands on a fresh machine (IHP SG13G2 under `$PDK_ROOT`, ngspice 45 with d_cosim,
