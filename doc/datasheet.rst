@@ -55,7 +55,8 @@ Pins
      - 1.25 uA into the pin from the chip's bias DAC; it keeps flowing in power-down
    * - hit
      - in
-     - Discriminator output; the rising edge is the hit
+     - Discriminator output; the rising edge is the hit, which must stay high for at least
+       200 ps
    * - clk
      - in
      - 160 MHz clock of the controller
@@ -81,19 +82,17 @@ Electrical characteristics
 
 Conditions are the three corners of the specification: typ (tt, 1.2 V, 25 C), slow_cold (ss,
 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with vddd equal to vdd.
-Min and max are taken over the three corners, typ is the typ corner. The transistor, model and
-logic figures come from one bench at one corner at a time, ``signoff sim
-signoff/interpolator.toml BENCH --corner C`` at commit 6ee8cff, whose circuits are those of its
-parent 3b1488e. The flow rows and the integrator's own margin stay from ``signoff run
-signoff/interpolator.toml -j 7`` and ``signoff run signoff/integrator.toml`` at commit 2e610d3,
-because the controller's RTL and the cells of the integrator configuration have not changed
-since. The OTA gain is from the stability bench of the same run at commit 2e610d3, before the
-mirror changed. The source column says what was simulated:
+Min and max are taken over the three corners, typ is the typ corner. Every transistor, model,
+logic and flow figure comes from ``.ci/run`` on a fresh clone of commit ea730b6 (``signoff run
+signoff/interpolator.toml`` inside ``make check``). The integrator's own margin and the OTA gain
+stay from ``signoff run signoff/integrator.toml`` and the stability bench at commit 2e610d3, before
+the mirror and the steering cell were drawn. The source column says what was simulated:
 
-* T: transistors, with the integrator extracted from its layout (capacitance only) and the other
-  cells as schematics with estimated wire loads; the controller co-simulated as RTL
-* S: transistors of the bias and mirror cells alone, as schematics, a woken pair beside a twin
-  that never powered down (``benches/wake_settle.sp``)
+* T: transistors, with the integrator, the mirror and the steering cell extracted from their
+  layouts (capacitance only, parallel fingers joined), the bias cell and the comparator as
+  schematics with estimated wire loads, and the controller co-simulated as RTL
+* S: transistors of the bias cell and the drawn mirror alone, a woken pair beside a twin that
+  never powered down (``benches/wake_settle.sp``)
 * M: the real-number model, with every parameter from block runs of the same transistors at the
   same corner, and the noise estimate from ``.noise`` as a seeded jitter
 * E: estimate from ``.noise`` on the same transistors
@@ -112,23 +111,23 @@ mirror changed. The source column says what was simulated:
      - Limit
      - Source
    * - Bin, from the end phases' crossings before quantization
-     - 97.78
+     - 97.74
+     - 97.74
      - 97.81
-     - 97.96
      - ps
      - 94.8 to 100.6 at typ, 91.8 to 103.6
      - T
    * - Time error at the earlier interior phase, after two-point calibration
-     - -5.64
-     - 0.24
-     - 0.25
+     - -1.70
+     - -0.02
+     - 0.90
      - ps
      - within 35
      - T
    * - Time error at the later interior phase, after two-point calibration
-     - 0.44
-     - 0.86
-     - 2.83
+     - -2.25
+     - 0.32
+     - 1.21
      - ps
      - within 35
      - T
@@ -142,52 +141,51 @@ mirror changed. The source column says what was simulated:
      - T
    * - Drift of the crossing offset over 4 us, the first hit's interval repeated less the first
        hit
-     - -0.84
-     - -0.84
-     - 6.15
+     - -0.42
+     - -0.42
+     - 2.21
      - ps
      - none, printed
      - T
    * - Stretch-factor spread, sigma/mean of 12 mismatch samples
-     - 0.97
-     - 1.11
-     - 1.24
+     - 0.90
+     - 1.05
+     - 1.14
      - %
      - at most 3
      - T
-   * - Charge current I1p + I1n, nominal devices (stretch bench of ``.ci/run`` on a fresh clone
-       of commit 3ebf42e)
-     - 38.61
-     - 39.10
-     - 39.28
+   * - Charge current I1p + I1n, nominal devices
+     - 38.64
+     - 39.13
+     - 39.34
      - uA
      - 36 to 44 (plan 2 x 20 uA)
      - T
    * - Differential loop phase margin, integrating
-     - 70.0
-     - 70.2
-     - 73.3
+     - 70.8
+     - 70.8
+     - 73.4
      - deg
      - at least 55
      - T
    * - Differential loop phase margin, reset closed
-     - 64.9
-     - 65.1
-     - 66.5
+     - 65.2
+     - 65.2
+     - 66.3
      - deg
      - at least 55
      - T
    * - Common-mode loop phase margin, phases frozen
-     - 89.0
-     - 90.7
-     - 91.9
+     - 86.5
+     - 88.3
+     - 89.2
      - deg
      - at least 55
      - T
    * - Common-mode loop phase margin, phi2 closed
-     - 79.9
-     - 79.9
-     - 88.0
+     - 77.1
+     - 77.1
+     - 84.9
      - deg
      - at least 55
      - T
@@ -214,17 +212,17 @@ mirror changed. The source column says what was simulated:
      - within 1
      - T
    * - The same difference before quantization, from the comparator crossings
-     - -0.002
-     - 0.014
-     - 0.047
+     - -0.012
+     - -0.012
+     - 0.057
      - LSB
      -
      - T
    * - Mirror currents 1 us after power-down release, against a channel that never powered down,
        largest error from 1 us on
-     - 0.29
-     - 0.29
-     - 1.09
+     - 0.37
+     - 0.37
+     - 1.08
      - %
      - at most 0.1, not met
      - S
@@ -243,58 +241,59 @@ mirror changed. The source column says what was simulated:
      - at most 1.5 at typ
      - T
    * - Power-down current (vdd, vddd, iref)
-     - 1.26
-     - 1.29
+     - 1.27
+     - 1.30
      - 1.86
      - uA
      - at most 5
      - T
    * - Conversion after 50 us of armed idle, hit-time error from leakage
-     - -0.39
-     - -0.39
-     - 1.05
+     - -0.27
+     - -0.27
+     - 1.11
      - ps
      - within 35
      - T
    * - INL after calibration, by code density
      - 0.051
      - 0.051
-     - 0.113
+     - 0.106
      - LSB
      - at most 1
      - M
    * - DNL, by code density
      - 0.026
-     - 0.031
-     - 0.031
+     - 0.026
+     - 0.030
      - LSB
      - at most 0.3 at typ (stretch)
      - M
    * - Time error rms over 16 phases, quantization and noise included
-     - 29.2
-     - 29.6
-     - 30.6
+     - 29.1
+     - 30.3
+     - 31.4
      - ps
      - at most 40 at typ (stretch)
      - M
    * - Interpolated time, model against transistors, largest difference of five hits
-     - 1.7
-     - 1.7
+       (slow_cold from ``make agreement`` at commit 3ebf42e)
+     - 4.5
+     - 4.5
      - 9.9
      - ps
      - at most 24 at typ, held to 24 at the other corners
      - M, T
    * - Stretch factor from the kept charge and the rundown
-     - 63.88
-     - 63.94
-     - 63.94
+     - 63.90
+     - 63.95
+     - 63.95
      -
      -
      - M
    * - Single-conversion noise at t_int = 12.5 ns
-     - 10.90
-     - 11.09
-     - 11.94
+     - 10.89
+     - 11.11
+     - 11.98
      - ps rms
      - plan 9
      - E
@@ -332,7 +331,7 @@ configuration. The conversion bench converts five hits on a channel whose pd pin
 it starts settled from its operating point: the lower interior phase, the early and the late end
 phase, the upper interior phase, and the first interval again 4 us later. Each hit's code less
 its own crossing, less the comparator path's delay and the controller's latency, lies between
-0.39 and 0.59 of a count at every corner, inside the window [0, 1) with its 0.01 margin. The
+0.27 and 0.94 of a count over the corners, inside the window [0, 1) with its 0.01 margin. The
 drift is the repeated hit's crossing offset less the first hit's, in hit time, and the bench
 prints it without a limit.
 
@@ -344,24 +343,26 @@ Mirror). I1 and I2 share the lines, so a hit after a wake-up still converts to t
 channel's code (Power and power-down).
 
 The logic bench around the model (``tb/logic_tb.sv``) reports no failed check and no unknown
-output after reset. The model's crossings differ from the transistors' by 0.1 to 1.7 ps of hit
-time at typ, 0.9 to 9.9 ps at slow_cold and 2.0 to 9.0 ps at fast_hot over the conversion bench's
-five hits, noise off, and a hit 30 ps inside each end of the model's window ends its charge at
-the same clock edge in both views (``make agreement`` at commit 3ebf42e, ``doc/agreement.rst``).
+output after reset. With the three drawn cells the model's crossings differ from the
+transistors' by -2.1 to -4.5 ps of hit time at typ over the conversion bench's five hits, noise
+off, a common offset that calibration removes. Before the mirror and the steering cell were drawn
+they differed by 0.1 to 1.7 ps at typ, 0.9 to 9.9 ps at slow_cold and 2.0 to 9.0 ps at fast_hot,
+and a hit 30 ps inside each end of the model's window ended its charge at the same clock edge in
+both views (``make agreement`` at commit 3ebf42e, ``doc/agreement.rst``, not rerun since).
 The transistors run the conversion deck in two parts side by side: the first two hits, and the
 last three moved earlier by 40 CMFB phase periods. The first part's crossings lie within 0.011
 period (1.1 ps of hit time) of the same hits in the five-hit deck; up to that time the two runs
 differ only in tstop, which sets ngspice's time steps. The specification states the agreement at
 typ, and ``doc/agreement.rst`` holds the other two corners to the same 24 ps. The figures of the
 model bench at the three corners, from which the min and max above are taken, are INL 0.051,
-0.113 and 0.095 LSB, DNL 0.031, 0.030 and 0.026 LSB and rms 29.6, 30.6 and 29.2 ps at typ,
+0.106 and 0.053 LSB, DNL 0.026, 0.027 and 0.030 LSB and rms 30.3, 29.1 and 31.4 ps at typ,
 slow_cold and fast_hot.
 
 Conversion
 ----------
 
 The sequence runs on the 160 MHz clock (T = 6.25 ns). Times are at typ from the model's block
-runs (``signoff sim signoff/interpolator.toml model --corner C`` at commit 6ee8cff).
+runs (the model bench of ``.ci/run`` at commit ea730b6; the comparator delays at commit 6ee8cff).
 
 .. list-table::
    :header-rows: 1
@@ -373,14 +374,15 @@ runs (``signoff sim signoff/interpolator.toml model --corner C`` at commit 6ee8c
      - pd falls at the first clock edge after pd_req falls. Reset is held and the CMFB phases run
        for 128 cycles (800 ns), then arm rises. A hit 1 us after release converts to the code of
        the same hit on a channel that never powered down (wake_code), although the mirror
-       currents are then still up to 1.09% off (Power and power-down).
+       currents are then still up to 1.08% off (Power and power-down).
    * - Hit
-     - The hit latch sets on the rising edge of hit while arm is high, starts the charge at once
-       and passes the hit to the controller as hit_seen.
+     - The hit capture flop takes the rising edge of hit while arm is high, starts the charge at
+       once and passes the hit to the controller as hit_seen. A hit that is already high when arm
+       rises is not taken. The minimum hit width is 200 ps (Short hits).
    * - Charge
      - Lasts from the hit to E2, the second rising clock edge that the controller's hit
        synchroniser sees after hit_seen. The accepted intervals form a window one period wide,
-       6.597 to 12.847 ns at typ (6.823 to 13.073 ns at slow_cold, 6.497 to 12.747 ns at
+       6.488 to 12.738 ns at typ (6.638 to 12.888 ns at slow_cold, 6.418 to 12.668 ns at
        fast_hot). It is shifted from (T, 2T] by the hit path's delay less the clock path's, each
        from its pin to the crossing that the controller's input bridge sees.
    * - Rundown
@@ -395,14 +397,84 @@ runs (``signoff sim signoff/interpolator.toml model --corner C`` at commit 6ee8c
      - An armed channel with no hit for 8000 cycles (50 us) drops arm, resets for 16 cycles and
        re-arms. A hit latched as arm falls is lost.
 
-The raw code grows by 64 counts per clock period of interval, from 82 to 146 over the window at
-typ. The conversion bench's intervals of 7.28, 8.65, 10.12 and 11.49 ns give 89, 103, 118 and 132
-at typ, one count less at slow_cold and one more at fast_hot. The hit time is the edge marked by
+The raw code grows by 64 counts per clock period of interval, from 84 to 148 over the window at
+typ. The conversion bench's intervals of 7.28, 8.65, 10.12 and 11.49 ns give 91, 105, 120 and 134
+at every corner. The hit time is the edge marked by
 mark less the calibrated interval of the code (``scripts/calibrate.py``).
 
 The dead time from a hit to the next arm is t_int + (code + 18) T, 0.84 us on average over the
 window and 1.04 us at the longest code at typ. A non-paralysable dead time tau loses n tau / (1 +
 n tau) of a Poisson rate n, which is 4.0% of hits at 50 kHz (4.9% with the longest dead time).
+
+Short hits
+----------
+
+The hit clocks a flop in the steering cell, so a hit has to stay high only until the flop's
+slave has taken the edge. Once it has, the charge starts the same way whatever the width. We
+state a minimum hit width of 200 ps at every corner, between the 50% points of 100 ps edges
+behind 2 kOhm. The steering cell alone, drawn and extracted, with ideal unit currents and the
+summing nodes held (bench ``runt`` of ``signoff run signoff/steering.toml``, ``.ci/run`` at commit ea730b6), sweeps
+the width in 10 ps steps from 20 to 400 ps and then 0.5, 0.7, 1, 2, 3, 5 and 20 ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Widest lost pulse (ps)
+     - 100
+     - 140
+     - 60
+   * - Narrowest converted pulse (ps)
+     - 110
+     - 150
+     - 70
+   * - Largest change of the charge start against a 20 ns hit, from 200 ps up (ps, row
+       runt_delay, at most 5)
+     - 0.27
+     - 0.75
+     - 0.28
+   * - Charge start after the hit's 50% point, 20 ns hit (ps)
+     - 441
+     - 693
+     - 320
+
+Every swept width from 200 ps up converts at every corner (row short_hit_capture). A
+time-over-threshold front end near its threshold gives short pulses whose width follows the
+amplitude, so the crossing's change with hit width is a walk. The whole channel converts three
+hits of one interval (8.65 ns) and phase state, 0.3, 1 and 3 ns wide, and the same three hits
+20 ns wide in a second deck, and compares them hit by hit (bench ``walk``, ``.ci/run`` at commit ea730b6):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change of the hit time read from the crossing, against the same hit 20 ns wide (ps)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Hit of 0.3 ns
+     - 0.59
+     - 3.61
+     - 0.39
+   * - Hit of 1 ns
+     - 0.79
+     - -0.21
+     - -0.20
+   * - Hit of 3 ns
+     - -0.58
+     - 5.34
+     - -0.11
+
+The row hit_width_walk, a stretch row of our own at 5 ps, is missed at slow_cold and stands in
+``signoff/pending``.
+
+At slow_cold the walk lies within the simulation's resolution. The same 20 ns deck moved its
+crossings by up to 5.1 ps of hit time when only the transient's step changed from 0.5 to 0.4 ns
+(``doc/design_notes.rst``, Benches).
 
 Power and power-down
 --------------------
@@ -415,25 +487,25 @@ the same time spent armed, because the CMFB phases stop during it.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (transistors, integrator extracted)
+   * - Figure (transistors, integrator, mirror and steering extracted)
      - typ
      - slow_cold
      - fast_hot
    * - Static power while armed (uW)
-     - 326.2
+     - 326.3
      - 209.6
-     - 516.2
+     - 516.3
    * - Conversion energy beyond idle (pJ)
-     - -1.04
-     - -0.98
-     - -1.13
+     - -1.12
+     - -1.06
+     - -1.22
    * - Power at 50 kHz (mW, row power at typ only)
      - 0.326
      - 0.210
      - 0.516
    * - Power-down current, vdd + vddd + iref (uA)
-     - 1.29
-     - 1.26
+     - 1.30
+     - 1.27
      - 1.86
 
 iref keeps flowing in power-down (1.25 uA), because the chip's bias DAC stays on between spills,
@@ -444,12 +516,12 @@ power of the controller, and none is stated here.
 The channel has not settled when it first converts after a wake-up. The bias starts within
 231 ns, but the mirror's filtered gate lines take the offset that the units' gate leakage drops
 across the filter resistors only with the filter's own time constant of 5 to 9 us, so 1 us after
-release the mirror currents are still 0.29, 1.09 and 0.59% off those of a channel that never
+release the mirror currents are still 0.37, 1.08 and 0.50% off those of a channel that never
 powered down (typ, slow_cold, fast_hot), against the 0.1% of our row. The row is not met and is
 open in ``signoff/pending``. I1 and I2 sit on the same lines and move together, so the hit at
 1 us converts to the same code as on the settled channel at every corner, and its crossing
-differs by at most 0.047 LSB. vcm 700 ns after release is -0.03, 1.65 and -0.70 mV from the
-channel held awake, against the plan's 1 mV, which slow_cold misses. It is open in
+differs by at most 0.057 LSB. vcm 700 ns after release is 1.13, 1.37 and -0.89 mV from the
+channel held awake, against the plan's 1 mV, which typ and slow_cold miss. It is open in
 ``signoff/pending`` as well.
 
 .. list-table::
@@ -461,26 +533,26 @@ channel held awake, against the plan's 1 mV, which slow_cold misses. It is open 
      - slow_cold
      - fast_hot
    * - Code of the hit 1 us after release, woken and held awake (wake, T)
-     - 110, 110
-     - 109, 109
-     - 111, 111
+     - 112, 112
+     - 112, 112
+     - 112, 112
    * - Its crossing less the held-awake channel's, before quantization (LSB, wake, T)
-     - 0.014
-     - 0.047
-     - -0.002
+     - -0.012
+     - 0.057
+     - 0.004
    * - vcm at 700 ns after release less the held-awake channel's (mV, wake, T)
-     - -0.03
-     - 1.65
-     - -0.70
+     - 1.13
+     - 1.37
+     - -0.89
    * - Mirror currents from 1 us after release on, largest error against a twin that never
        powered down (%, wake_settle, S)
-     - 0.29
-     - 1.09
-     - 0.59
+     - 0.37
+     - 1.08
+     - 0.50
    * - I1p and I1n errors at 1 us (%, wake_settle, S)
-     - 0.29, 0.18
-     - 1.09, -0.02
-     - -0.06, 0.59
+     - 0.37, 0.12
+     - 1.08, -0.05
+     - 0.02, 0.50
    * - Bias start-up, latest of three starts (ns, startup, T)
      - 189
      - 231
@@ -513,23 +585,23 @@ and adds as one seeded Gaussian jitter per conversion:
      - slow_cold
      - fast_hot
    * - Single conversion
-     - 11.09
-     - 10.90
-     - 11.94
+     - 11.11
+     - 10.89
+     - 11.98
    * - Fixed part
-     - 5.32
-     - 5.09
+     - 5.26
+     - 5.03
      - 6.65
    * - White part
-     - 9.44
-     - 9.36
-     - 9.56
+     - 9.47
+     - 9.38
+     - 9.59
    * - Frozen part
-     - 2.37
+     - 2.44
      - 2.30
-     - 2.65
+     - 2.71
 
-The plan's budget is 9 ps rms. The white part, the units alone, is 9.36 to 9.56 ps against their
+The plan's budget is 9 ps rms. The white part, the units alone, is 9.38 to 9.59 ps against their
 5 ps share, which the plan's I1, charge time and unit gm/Id put out of reach. ``doc/noise.rst`` has
 the analysis and three recorded attempts, and the figure stays open in ``signoff/pending``.
 
@@ -548,8 +620,9 @@ window of accepted hits. The summing-node leakage and the noise estimate come fr
 own. The bench then converts 65,536 hits spread uniformly over one clock period of hit phase, 64
 hits spread over one bin at each end phase for the two-point calibration, and 16 phases for the
 rms error. The INL and DNL come from code density (``scripts/density.py``) after the calibration
-(``scripts/calibrate.py``); both include the noise estimate. The model's bin is 97.67, 97.95 and
-98.17 ps at typ, slow_cold and fast_hot, and its worst INL is 0.051 LSB at typ.
+(``scripts/calibrate.py``); both include the noise estimate. The model's bin is 97.77, 98.02 and
+98.02 ps at typ, slow_cold and fast_hot, and its worst INL is 0.106 LSB at slow_cold (the model
+bench of ``.ci/run`` at commit ea730b6).
 
 The transfer curve and the linearity below are from the model at typ, plotted at commit 8764d2b
 from the block runs of commit b59dbdd, which still woke the channel in the charge run. Their
@@ -590,6 +663,32 @@ wiring capacitance (``signoff run signoff/integrator.toml``). Every bench simula
 each other about the vertical centre line, and the summing nodes stay in the lower half, away
 from the phase and reset lines.
 
+.. image:: mirror_layout.png
+
+The mirror (left, beside the integrator at the same scale) is drawn by ``layout/mirror.py``:
+247.1 um x 70.1 um (17319 um2), clean in the kit's DRC deck, with 48 devices and 8 ports matched
+in LVS and 1323 fF of wiring capacitance (``signoff run signoff/mirror.toml``, ``.ci/run`` at commit ea730b6). Each
+polarity has one array of 15 x 7 single-finger units with the I2 unit at the centre, the 64 I1
+units around it and a ring of dummies, and the cascodes above in the same map. The outputs leave
+on the top edge. Alone, each output held at 0.55 V through a copy of its steering switch, the
+drawn mirror's stretch factor spreads by 1.32, 1.49 and 1.15% (sigma/mean of 12 mismatch samples at
+typ, slow_cold and fast_hot, row stretch_spread of ``signoff/mirror.toml``, at most 3%).
+
+.. image:: steering_layout.png
+
+The steering cell is drawn by ``layout/steering.py``: 36.2 um x 33.2 um (1200 um2), clean in the
+kit's DRC deck, with 88 devices and 19 ports matched in LVS and 104 fF of wiring capacitance
+(``signoff run signoff/steering.toml``, ``.ci/run`` at commit ea730b6). The switches sit on the top edge as a mirror
+image about the summing-node pair, and each summing node carries the same PMOS and NMOS drain
+area (0.760 and 0.380 um2). The drivers, the capture flop and the receivers sit below on vddd.
+Its power-down current alone, inputs as the controller holds them, is 0.002, 0.0002 and 0.106 uA at typ, slow_cold and fast_hot (row
+powerdown_current, at most 5 uA).
+
+Every bench of the channel simulates the three drawn cells extracted, each device's parallel
+fingers joined into one device with their total width and junction areas
+(``scripts/merge_fingers.py``). The bias cell and the comparator are still schematics with
+estimated wire loads.
+
 Changes from the original design
 --------------------------------
 
@@ -615,7 +714,7 @@ Wilkinson rundown, and change the following.
   twice the thesis's bin, which halves the rundown for the same ratio of currents.
 * **Power-down and wake-up.** The channel is powered down between spills, with iref kept on and a
   filtered, bypassed wake-up of the mirror's gate lines. 1 us after release the mirror currents
-  are still 0.29 to 1.09% off a channel that never powered down, against our own 0.1%, because
+  are still 0.37 to 1.08% off a channel that never powered down, against our own 0.1%, because
   the filter resistors carry the units' gate leakage. The codes of a hit then match the settled
   channel's.
 
@@ -628,7 +727,7 @@ Wilkinson rundown, and change the following.
      - gleam-stretch
    * - Ramp linearity
      - 0.13% fit error of the conversion time against the charge time (section 5.3)
-     - INL 0.05 to 0.11 LSB of 64 codes (model) and time errors within 5.7 ps over a 4.2 ns span after calibration (transistors)
+     - INL 0.05 to 0.11 LSB of 64 codes (model) and time errors within 2.3 ps over a 4.2 ns span after calibration (transistors)
    * - Amplifier gain, typical
      - 1250 (62 dB) (section 5.2)
      - 55.0 dB in reset, 53.6 dB while integrating (stability bench, typ, commit 2e610d3)
@@ -637,11 +736,11 @@ Wilkinson rundown, and change the following.
      - 55.0 dB in reset, 49.6 dB while integrating (slow_cold, commit 2e610d3)
    * - Bin
      - 48.75 ps (section 4.1)
-     - 97.81 ps at typ (97.78 to 97.96 ps over the corners)
+     - 97.74 ps at typ (97.74 to 97.81 ps over the corners)
    * - Power
      - about 4 mW per channel as a requirement for the whole channel (section 3.6)
      - 0.326 mW at typ for the interpolator alone, controller not included
 
 Our OTA has less gain than the thesis's amplifier. Because the currents flow into virtual
 grounds and both slopes share one capacitor, the gain sets only how far the summing nodes move,
-and the time errors after calibration stay within 6 ps.
+and the time errors after calibration stay within 3 ps.

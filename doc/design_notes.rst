@@ -253,7 +253,7 @@ Drawn mirror and steering
 
 The rows below compare the CI run of 838528b (mirror and steering as schematics with estimated
 wire loads, the old hit latch, the integrator extracted finger by finger) with ``.ci/run`` on a
-fresh clone of f5723e7 (the three cells extracted, fingers joined, the capture flop), at typ,
+fresh clone of ea730b6 (the three cells extracted, fingers joined, the capture flop), at typ,
 slow_cold and fast_hot. Rows that moved by more than a tenth of their margin:
 
 * **time_error_early and time_error_late at slow_cold**: from -5.64 and 2.83 ps to -1.70 and
@@ -271,8 +271,8 @@ slow_cold and fast_hot. Rows that moved by more than a tenth of their margin:
 Every other row moved by less than a tenth of its margin: the bins by 0.07 ps at typ and 0.15 ps
 at slow_cold, stretch_spread by 0.06 to 0.10 points (1.05, 1.14 and 0.90%), charge_current by
 0.03 to 0.06 uA, the differential margins by at most 0.8 degrees, inl by 0.04 LSB at fast_hot,
-and bias_startup, power and powerdown_current not at all. The codes of the conversion rose by two
-counts at every corner (105, 91, 134, 120 and 105), because the flop starts the charge earlier.
+idle_drift by 0.06 to 0.12 ps (-0.27, -0.05 and 1.11 ps), powerdown_current by 0.01 uA, and
+bias_startup and power not at all. The codes of the conversion rose by two counts at every corner (105, 91, 134, 120 and 105), because the flop starts the charge earlier.
 
 Schematics
 ----------
@@ -349,6 +349,16 @@ Benches
   or the edge-set hit latch comes up clear, and ``rshunt=1e10``.
 * **False settle figure.** ``a > b`` inside ``.control`` is a shell redirection in ngspice, so it
   wrote a file and read as settled. Comparisons use ``gt`` and ``lt``.
+
+* **Walk read from the channel's drift.** The first walk bench ran five hits in one deck, 20 ns
+  wide first and last, and compared the short ones with the mean of the two. At slow_cold it read
+  4 to 6 ps for all three widths alike, and with 20 ns hits between the short ones still 4.9,
+  3.1 and 1.8 ps, falling with time: the crossing offset of one hit drifts by a few ps over
+  microseconds at slow_cold. The bench now runs the same three hits twice in two decks, short and
+  20 ns wide, and compares them hit by hit. At slow_cold it reads 3.6, -0.2 and 5.3 ps, which is
+  within the simulation's resolution there: the 20 ns deck alone moved its crossings by 4.3, 0.6
+  and 5.1 ps of hit time when only the transient's step changed from 0.5 to 0.4 ns
+  (``signoff sim signoff/interpolator.toml walk --corner slow_cold``, then the same deck rerun).
 
 Model and its benches
 ---------------------

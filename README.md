@@ -31,7 +31,7 @@ virtual grounds, their drains move by millivolts rather than by the whole output
 |---|---|
 | bias | Constant-gm reference on rppd with a start-up latch, gate lines vbn, vbp, vcn, vcp and the common-mode reference vcm (source follower, about 6 kOhm) |
 | mirror | Cascoded mirror bank fed by iref: 64-unit I1 and one-unit I2 in NMOS and PMOS, the sinks on a gate line fed from the PMOS line |
-| steering | Edge-set hit latch, charge and rundown logic, make-before-break switch drivers and the steering pairs on vddd, the CMFB phase hold (phases pass only while the latch is clear) and two off devices that balance the summing nodes' junctions |
+| steering | Hit capture flop clocked by the hit, charge and rundown logic, make-before-break switch drivers and the steering pairs on vddd, the CMFB phase hold (phases pass only while no hit is held) and two off devices that balance the summing nodes' junctions |
 | integrator | Folded-cascode OTA, SC CMFB with a replica reference, two 2 pF cap_cmim, reset transmission gates, phase drivers |
 | comparator | Band-limited resistive preamplifier with a built-in -15 mV threshold, gain stages, output inverter |
 | interpolator | Top cell joining the five, with estimated wire loads |
@@ -55,47 +55,52 @@ hit time is that edge less the calibrated interval of the code.
 
 ## Results
 
-The integrator is simulated as its extracted layout (capacitance only) in every bench. The other
-cells are schematics with estimated wire loads, and the controller is co-simulated RTL. Every
-bench converts on a settled channel: the conversion bench holds the channel's pd pin low, so it
-starts from its converged operating point, and the wake bench compares its woken channel with the
-same channel held awake. No bench's operating point needs ngspice's transient fallback. The model
-rows come from the real-number model, whose parameters the model bench takes from block runs of
-the same transistors at the same corner. Each figure comes from `.ci/run` on a fresh clone of
-commit 3ebf42e (`signoff run signoff/interpolator.toml` inside `make check`), at typ (tt, 1.2 V,
-25 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
-Every row but model_agreement and charge_current has the same figure as in the runs of one bench
-at one corner (`signoff sim signoff/interpolator.toml BENCH --corner C`) at commit 6ee8cff; the
-agreement moved from 2.2 to 1.7 ps at typ when its transistors came to run in two parts. The
-integrator's own margin comes from commit 2e610d3, whose integrator is the same. The datasheet (`doc/datasheet.rst`) has the full table.
+The integrator, the mirror and the steering cell are simulated as their extracted layouts
+(capacitance only, parallel fingers joined) in every bench. The bias cell and the comparator are
+schematics with estimated wire loads, and the controller is co-simulated RTL. Every bench converts
+on a settled channel: the conversion bench holds the channel's pd pin low, so it starts from its
+converged operating point, and the wake bench compares its woken channel with the same channel
+held awake. No bench's operating point needs ngspice's transient fallback. The model rows come
+from the real-number model, whose parameters the model bench takes from block runs of the same
+transistors at the same corner. Each figure comes from `.ci/run` on a fresh clone of commit
+ea730b6 (`signoff run` on each configuration inside `make check`), at typ (tt, 1.2 V, 25 C),
+slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The
+integrator's own margin comes from the same run. The datasheet (`doc/datasheet.rst`) has the full
+table, and `doc/design_notes.rst` (Drawn mirror and steering) compares each row with the run
+before the two cells were drawn.
 
 | Row | Limit | typ | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
-| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.81 | 97.96 | 97.78 | 2.8 ps (typ), 5.6 ps |
-| time_error_early (ps) | within 35 | 0.24 | -5.64 | 0.25 | 29.4 ps |
-| time_error_late (ps) | within 35 | 0.86 | 2.83 | 0.44 | 32.2 ps |
+| bin_typ, bin (ps) | 94.8 to 100.6 at typ, 91.8 to 103.6 | 97.74 | 97.81 | 97.74 | 2.9 ps (typ), 5.8 ps |
+| time_error_early (ps) | within 35 | -0.02 | -1.70 | 0.90 | 33.3 ps |
+| time_error_late (ps) | within 35 | 0.32 | -2.25 | 1.21 | 32.7 ps |
 | code_spread, each code against its own crossing (count outside the window) | at most 0 | 0 | 0 | 0 | met |
-| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.11% | 1.24% | 0.97% | 1.76 points |
-| charge_current, I1p + I1n with nominal devices (uA) | 36 to 44 | 39.10 | 38.61 | 39.28 | 2.61 uA |
-| pm_differential (deg) | at least 55 | 70.2 | 73.3 | 70.0 | 15.0 |
-| pm_differential_reset (deg) | at least 55 | 65.1 | 66.5 | 64.9 | 9.9 |
-| pm_common_mode (deg) | at least 55 | 90.7 | 89.0 | 91.9 | 34.0 |
-| pm_common_mode_refresh (deg) | at least 55 | 79.9 | 88.0 | 81.1 | 24.9 |
+| stretch_spread, sigma/mean of 12 samples | at most 3% | 1.05% | 1.14% | 0.90% | 1.86 points |
+| charge_current, I1p + I1n with nominal devices (uA) | 36 to 44 | 39.13 | 38.64 | 39.34 | 2.64 uA |
+| pm_differential (deg) | at least 55 | 70.8 | 73.4 | 70.8 | 15.8 |
+| pm_differential_reset (deg) | at least 55 | 65.2 | 66.3 | 65.2 | 10.2 |
+| pm_common_mode (deg) | at least 55 | 88.3 | 86.5 | 89.2 | 31.5 |
+| pm_common_mode_refresh (deg) | at least 55 | 77.1 | 84.9 | 78.2 | 22.1 |
 | wake_code, against the same hit on a channel held awake (LSB) | within 1 | 0 | 0 | 0 | 1 LSB |
-| wake_settle, mirror currents from 1 us after release (%) | at most 0.1 | 0.29 | 1.09 | 0.59 | not met, open |
+| wake_settle, mirror currents from 1 us after release (%) | at most 0.1 | 0.37 | 1.08 | 0.50 | not met, open |
 | bias_startup, latest of three starts (ns) | at most 500 | 189 | 231 | 165 | 269 ns |
 | power (mW) | at most 1.5, typ only | 0.326 | (0.210) | (0.516) | 1.17 mW |
-| powerdown_current (uA) | at most 5 | 1.29 | 1.26 | 1.86 | 3.14 uA |
-| idle_drift (ps) | within 35 | -0.39 | -0.16 | 1.05 | 34.0 ps |
-| inl, model (LSB) | at most 1 | 0.051 | 0.113 | 0.095 | 0.89 LSB |
-| model_agreement, model against transistors (ps) | at most 24, typ only | 1.7 | (9.9) | (9.0) | 22.3 ps |
-| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 29.6 | (30.6) | (29.2) | 10.4 ps |
-| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.031 | (0.030) | (0.026) | 0.27 LSB |
+| powerdown_current (uA) | at most 5 | 1.30 | 1.27 | 1.86 | 3.14 uA |
+| idle_drift (ps) | within 35 | -0.27 | -0.05 | 1.11 | 33.9 ps |
+| inl, model (LSB) | at most 1 | 0.051 | 0.106 | 0.053 | 0.89 LSB |
+| model_agreement, model against transistors (ps) | at most 24, typ only | 4.5 | (9.9 at 3ebf42e) | (9.0 at 3ebf42e) | 19.5 ps |
+| rms_16_phases, model, stretch row (ps) | at most 40, typ only | 30.3 | (29.1) | (31.4) | 9.7 ps |
+| dnl, model, stretch row (LSB) | at most 0.3, typ only | 0.026 | (0.027) | (0.030) | 0.27 LSB |
+| hit_width_walk, hits of 0.3, 1 and 3 ns against the same hits 20 ns wide, stretch row (ps) | at most 5 (our own) | 0.79 | 5.34 | 0.39 | missed at slow_cold, open |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
 | flow_violations | 0 | 0 | | | |
 | setup_slow, hold_slow, setup_fast, hold_fast (ns) | at least 0 | 0.179, 0.178, 0.368, 0.075 | | | 0.075 ns |
 
-code_spread, idle_drift, wake_settle and charge_current are rows of our own configuration.
+code_spread, idle_drift, wake_settle, charge_current and hit_width_walk are rows of our own
+configuration. hit_width_walk compares three hits of 0.3, 1 and 3 ns with the same hits 20 ns
+wide in a second deck, and at slow_cold it lies within the simulation's resolution: the same
+20 ns deck moved its crossings by up to 5.1 ps of hit time when only the transient's step changed
+(`doc/design_notes.rst`, Benches). It stands in `signoff/pending`.
 charge_current holds I1 to the plan's 20 uA within 10%, since the OTA's 40 uA output branches,
 the output swing and the noise budget are sized on it; its figures come from the stretch bench
 of that run. wake_settle is not met:
@@ -103,24 +108,39 @@ the filter resistors of the mirror's gate lines carry the units' gate leakage, a
 starts the lines without that offset, which returns only with the filters' 5 to 9 us
 (`doc/design_notes.rst`, Mirror). It stands in `signoff/pending`. The logic and flow rows run once,
 with no process corner; the flow times its own slow and fast corners. The agreement at slow_cold
-and fast_hot comes from `make agreement` (`doc/agreement.rst`).
+and fast_hot comes from `make agreement` at commit 3ebf42e (`doc/agreement.rst`), before the
+mirror and the steering cell were drawn, and was not rerun.
+
+The drawn blocks alone, in their own configurations of the same run:
+
+| Configuration, row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `signoff/integrator.toml`, phase_margin (deg) | at least 55 | 64.6 | 65.6 | 64.4 |
+| `signoff/mirror.toml`, stretch_spread of the drawn mirror alone, 12 samples | at most 3% | 1.32% | 1.49% | 1.15% |
+| `signoff/steering.toml`, powerdown_current of the drawn steering cell (uA) | at most 5 | 0.002 | 0.0002 | 0.106 |
+| `signoff/steering.toml`, runt_delay, charge start against a 20 ns hit from 200 ps up (ps, our own) | at most 5 | 0.27 | 0.75 | 0.28 |
+| `signoff/steering.toml`, short_hit_capture, lost hits of 200 ps and more (our own) | at most 0 | 0 | 0 | 0 |
+| Widest lost and narrowest converted hit, steering cell alone (ps, runt) | | 100, 110 | 140, 150 | 60, 70 |
+
+The stated minimum hit width is 200 ps at every corner. The mirror alone holds each output at
+0.55 V through a copy of its steering switch (bench `ratio`).
 
 Other figures of the same runs:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Codes of the five hits in time order: lower, early, late, upper, lower again (conversion) | 103, 89, 132, 118, 103 | 102, 88, 131, 117, 102 | 104, 90, 133, 119, 104 |
-| Crossing offset of the repeated hit less the first's, 4 us apart (ps, conversion.drift_ps) | -0.84 | 6.15 | -0.52 |
+| Codes of the five hits in time order: lower, early, late, upper, lower again (conversion) | 105, 91, 134, 120, 105 | 105, 91, 134, 120, 105 | 105, 91, 134, 120, 105 |
+| Crossing offset of the repeated hit less the first's, 4 us apart (ps, conversion.drift_ps) | -0.42 | 2.21 | 0.53 |
 | Reset residual after a conversion, differential (mV) | 0.002 | 0.003 | -0.002 |
 | Static power while armed (uW) | 326 | 210 | 516 |
-| Wake hit less settled hit before quantisation (LSB, wake) | 0.014 | 0.047 | -0.002 |
-| vcm at 700 ns after release, less the settled channel's (mV, wake; plan 1 mV, open) | -0.03 | 1.65 | -0.70 |
+| Wake hit less settled hit before quantisation (LSB, wake) | -0.012 | 0.057 | 0.004 |
+| vcm at 700 ns after release, less the settled channel's (mV, wake; plan 1 mV, open) | 1.13 | 1.37 | -0.89 |
 | Start-up after pd release, supply step and slow ramp (ns, startup) | 189, 160, 0 | 231, 217, 11 | 165, 118, 0 |
-| Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | 13.5, 13.5 | 11.5, 11.5 | -32.7, -32.6 |
-| Stretch factor from kept charge and rundown (model bench) | 63.94 | 63.91 | 63.88 |
-| Comparator threshold in place (mV) and delay (ns), model bench | -16.3, 29.2 | -13.0, 35.4 | -21.3, 24.1 |
-| Model's window of accepted hits (ns) | 6.597 to 12.847 | 6.823 to 13.073 | 6.497 to 12.747 |
-| Noise estimate of a single conversion at t_int = 12.5 ns (ps rms, model bench) | 11.1 | 10.9 | 11.9 |
+| Summing-node leakage of the armed integrator, sump and sumn (pA, idle) | 5.8, 5.8 | 3.4, 3.4 | -37.6, -37.6 |
+| Stretch factor from kept charge and rundown (model bench) | 63.95 | 63.92 | 63.90 |
+| Comparator threshold in place (mV), model bench | -16.3 | -13.0 | -21.4 |
+| Model's window of accepted hits (ns) | 6.488 to 12.738 | 6.638 to 12.888 | 6.418 to 12.668 |
+| Noise estimate of a single conversion at t_int = 12.5 ns (ps rms, model bench) | 11.1 | 10.9 | 12.0 |
 
 The conversion energy is negative because the CMFB phases stop during a conversion, so a
 conversion costs slightly less than the same time spent armed. Power is the armed power plus
@@ -128,9 +148,9 @@ that difference at 50 kHz. A conversion holds the channel for t_int + (code + 18
 0.84 us on average at typ, which loses 4.0% of hits at a 50 kHz Poisson rate.
 
 The integrator alone, on its bias cell and loaded by the comparator (`signoff run
-signoff/integrator.toml` at commit 2e610d3, extracted layout), has a lowest loop margin (row
-phase_margin, at least 55 degrees) of 64.6, 65.6 and 64.4 degrees at typ, slow_cold and fast_hot
-(worst margin 9.4 degrees).
+signoff/integrator.toml`, extracted layout), has a lowest loop margin (row phase_margin, at least
+55 degrees) of 64.6, 65.6 and 64.4 degrees at typ, slow_cold and fast_hot (worst margin 9.4
+degrees), as at commit 2e610d3.
 
 The single-conversion noise is an estimate from `.noise` (doc/noise.rst). The crossings of the
 supply, temperature and process ranges that CI does not run, and a fixed-seed mismatch record of
@@ -140,26 +160,23 @@ sinks' feeder moved ahead of the gate filter, and were not rerun since.
 ## Planted faults
 
 Each `[[fault]]` of a configuration is a patch in `tests/faults/` that signoff applies to a copy
-of the project, and the named row must go from met to missed. In the CI run of 3ebf42e named
-under Use (transistor rows with the integrator extracted and the other cells as schematics, inl
-on the model):
+of the project, and the named row must go from met to missed. In the CI run of ea730b6 named
+under Results (transistor rows with the integrator, mirror and steering extracted, inl on the
+model):
 
 | Fault | Check | Result |
 |---|---|---|
 | weak_startup_latch (bias start-up latch too weak) | bias_startup | caught, 6796 ns at slow_cold |
 | late_run (run waits for a third synchroniser flop) | logic_bench | caught, 315 failed checks |
-| iref_diode_one_unit (mirror's iref diode drawn as one unit) | charge_current | caught, 84 to 135 uA |
-| the same fault | inl | not caught: 0.66, 0.66 and 0.63 LSB, inside 1 LSB; a listed miss in `signoff/pending` |
+| iref_diode_half (two of the iref diode's four fingers drawn as feeder fingers, schematic and layout alike) | charge_current | caught, 70.1 to 87.3 uA |
+| the same fault | inl | not caught: 0.125, 0.209 and 0.072 LSB at typ, slow_cold and fast_hot, inside 1 LSB; a listed miss in `signoff/pending` |
 | c2_narrower_than_c1 (integrator layout) | lvs of `signoff/integrator.toml` | caught |
+| mirror_unit_left_out (one I1n unit without its drain via) | lvs of `signoff/mirror.toml` | caught |
 
-The iref fault also breaks the transistor conversion at typ (bin 150.3 ps, interior errors 67.5
-and 65.4 ps, `signoff sim signoff/interpolator.toml conversion --corner typ` on a patched copy
-of befbe1c, integrator extracted),
-but a conversion as a fault would add 16 minutes of CPU to CI. The model's INL of 0.66 LSB
-(64 ps) at typ is close to those interior errors after the same two-point calibration, so the
-model follows the bent charge; the INL limit of 1 LSB is looser than the 35 ps error rows. The
-specification asks for a circuit fault that moves a figure of the model past its limit, and that
-stays open until one is found.
+The iref fault is drawn in both views, so LVS still matches and the channel's benches simulate
+it. The model follows the transistors there, and its INL limit of 1 LSB is looser than the 35 ps
+error rows. The specification asks for a circuit fault that moves a figure of the model past its
+limit, and that stays open until one is found.
 
 ## Layout
 
@@ -237,25 +254,24 @@ make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
 Outside CI, `make crossings` and `make mismatch` write doc/crossings.rst, `make agreement` doc/agreement.rst, `make layout-png` the
-picture of the layout, `make plots` the datasheet's plots (it installs matplotlib into the
+pictures of the layouts, `make plots` the datasheet's plots (it installs matplotlib into the
 project's venv), and `python3 scripts/noise_budget.py --corner C --run` the noise estimate of
 doc/noise.rst.
 
 `.ci/run` installs what it needs and calls `make check`. CPU per run on the fresh clone of
-3ebf42e, 8 cores, with the machine loaded by the other runs: a conversion of five hits 1372,
-1382 and 1456 s at typ, slow_cold and fast_hot; a wake run two decks of 660 to 700 s side by
-side; the agreement 2050 s in six runs, its conversion in two parts of 2.8 and 3.8 us side by
-side, so that it took 787 s of wall time (it took about 880 s of wall time as one part); a model
-run 275 to 327 s in its three transient block runs, beside its .noise decks, and about 90 s of
-Icarus; a stretch sample 22 to 28 s (the CMFB settles over four phase periods where it took
-nine); a power-down run 147 to 165 s. The spec group took 1659 s of wall time, the planted
-faults 383 s after it, and the whole of CI 2077 s, over the specification's aim of 30 minutes
-on this machine. The power-down bench, unchanged, took 109 to 149 s a run on the fresh clone of
-0119b60 a few hours earlier, so the machine ran about 20% slower for this run.
+ea730b6, 8 cores, read as ngspice's analysis time of each deck: a conversion of five hits 856,
+857 and 900 s at typ, slow_cold and fast_hot (1372 to 1456 s before the drawn cells' fingers were
+joined); a walk run 939 to 974 s in its two decks side by side; a wake run 657 to 679 s in its
+two decks; the agreement 1395 s at typ; a model run 137 to 170 s in its transient block runs,
+beside its .noise decks and Icarus; a stretch sample 28 s on average; a power-down run 66 to
+77 s. The spec group of `signoff/interpolator.toml` took 1126 s of wall time and its planted
+faults 208 s after it, the other three configurations ran beside it, and the whole of CI took
+1388 s, inside the specification's aim of 30 minutes.
 
 `signoff` is a tool that the project needs. It judges the benches against the locked limits in
-`signoff/interpolator.limits.toml` and `signoff/integrator.limits.toml`, copies of the
-specification's limits. Its last line is the
+`signoff/interpolator.limits.toml`, `signoff/integrator.limits.toml`,
+`signoff/mirror.limits.toml` and `signoff/steering.limits.toml`, copies of the specification's
+limits. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the open list `signoff/pending`, which also names every part of the specification that is
 not built yet.
@@ -272,7 +288,7 @@ not built yet.
 | benches/ | ngspice decks of the signoff rows, their includes, measure scripts in measure/, block benches in blocks/, the model's block runs in model/ and noise benches in noise/ |
 | sweeps/ | configurations of the block benches, the crossings and the noise benches, run outside CI |
 | signoff/ | configuration, locked limits copy, open list |
-| layout/ | KLayout script of the drawn integrator |
-| scripts/ | model and agreement benches, calibration, code density, plots, picture of the layout, crossings and mismatch records, noise budget |
+| layout/ | KLayout scripts of the drawn integrator, mirror and steering cell, and their shared drawing primitives |
+| scripts/ | model, agreement and walk benches, calibration, code density, plots, pictures of the layouts, crossings and mismatch records, noise budget, joining of extracted fingers |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | datasheet and its plots, design review table, design notes, noise estimate, crossings record, layout picture |
