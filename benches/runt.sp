@@ -10,15 +10,17 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * UNIT CURRENTS
-* Each carries the output capacitance of its mirror branch.
+* Each carries the output capacitance of its drawn mirror branch: the extracted wiring (49 and
+* 56 fF on i1p and i1n, 1.4 fF on i2p and i2n), the cascodes' drain junctions and their
+* gate-drain overlap.
 ii1p vdd i1p {i1}
 ii1n i1n 0 {i1}
 ii2p vdd i2p {i2}
 ii2n i2n 0 {i2}
-c1p i1p 0 250f
-c1n i1n 0 250f
-c2p i2p 0 10f
-c2n i2n 0 10f
+c1p i1p 0 150f
+c1n i1n 0 150f
+c2p i2p 0 3f
+c2n i2n 0 3f
 
 * CONTROL LINES
 * 100 ps edges behind 2 kOhm, shorter for the narrowest pulses; the width is taken between the

@@ -610,7 +610,7 @@ C {lab_wire.sym} 1680 -640 0 0 {name=l918 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -880 0 0 {name=MA11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min size} 1820 -844 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -880 0 1 {name=MA12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min size} 1820 -844 0 1 0.2 0.2 {}
+T {min size} 1900 -844 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -580 0 0 {name=MA13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fast fall} 1820 -544 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -460 0 0 {name=MA14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -660,9 +660,9 @@ N 2020 -700 2180 -700 {}
 C {lab_wire.sym} 2100 -700 0 0 {name=l928 sig_type=std_logic lab=s_f}
 C {lab_wire.sym} 2210 -640 0 0 {name=l929 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -880 0 0 {name=MA19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min size} 2480 -844 0 0 0.2 0.2 {}
+T {quick rise into the buffer} 2480 -844 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -460 0 0 {name=MA20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {min size} 2480 -424 0 0 0.2 0.2 {}
+T {quick rise into the buffer} 2480 -424 0 0 0.2 0.2 {}
 N 2460 -910 2460 -1000 {}
 N 2460 -880 2460 -910 {}
 N 2460 -850 2460 -490 {}

@@ -96,34 +96,31 @@ def inverter(row, x, p=(1.0, 0.13), n=(0.5, 0.13)):
     return dict(a=a, y=pin(xn, row.at(L1)))
 
 
-def nand(row, x, p, n):
-    """a drives the NMOS on vss, b the one on the output."""
+def two_input(row, x, p, n, series):
+    """NAND (series 'n') or NOR (series 'p'): a drives the stacked device on the rail, b the one
+    on the output."""
     nmos, pmos = row.nmos(x, n, 0.13, 2), row.pmos(x, p, 0.13, 2)
-    strap(nmos, [0], row.vss)
-    strap(pmos, [0, 2], row.vddd)
+    stacked, parallel = (nmos, pmos) if series == 'n' else (pmos, nmos)
+    strap(nmos, [0] if series == 'n' else [0, 2], row.vss)
+    strap(pmos, [0, 2] if series == 'n' else [0], row.vddd)
     for k in range(2):
         row.gap(nmos.gate(k) - 0.065, 0.13)
     a = input_pad(row, nmos.col(0), nmos.gate(0) - 0.065, nmos.gate(0) + 0.065)
     b = input_pad(row, nmos.col(2), nmos.gate(1) - 0.065, nmos.gate(1) + 0.065)
-    link(pmos.col(1), row.at(P_EDGE), row.at(L1))
-    jog(pmos.col(1), nmos.col(2), row.at(L1))
-    link(nmos.col(2), row.at(L1), row.at(N_EDGE))
-    return dict(a=a, b=b, y=pin(pmos.col(1), row.at(L3)))
+    near, far = (row.at(P_EDGE), row.at(N_EDGE)) if series == 'n' else (row.at(N_EDGE), row.at(P_EDGE))
+    level, out = (row.at(L1), row.at(L3)) if series == 'n' else (row.at(L3), row.at(L1))
+    link(parallel.col(1), near, level)
+    jog(parallel.col(1), stacked.col(2), level)
+    link(stacked.col(2), level, far)
+    return dict(a=a, b=b, y=pin(parallel.col(1), out))
+
+
+def nand(row, x, p, n):
+    return two_input(row, x, p, n, 'n')
 
 
 def nor(row, x, p, n):
-    """a drives the PMOS on vddd, b the one on the output."""
-    nmos, pmos = row.nmos(x, n, 0.13, 2), row.pmos(x, p, 0.13, 2)
-    strap(nmos, [0, 2], row.vss)
-    strap(pmos, [0], row.vddd)
-    for k in range(2):
-        row.gap(nmos.gate(k) - 0.065, 0.13)
-    a = input_pad(row, nmos.col(0), nmos.gate(0) - 0.065, nmos.gate(0) + 0.065)
-    b = input_pad(row, nmos.col(2), nmos.gate(1) - 0.065, nmos.gate(1) + 0.065)
-    link(nmos.col(1), row.at(N_EDGE), row.at(L3))
-    jog(nmos.col(1), pmos.col(2), row.at(L3))
-    link(pmos.col(2), row.at(L3), row.at(P_EDGE))
-    return dict(a=a, b=b, y=pin(nmos.col(1), row.at(L1)))
+    return two_input(row, x, p, n, 'p')
 
 
 def transmission(row, x, p, n):

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,12 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/measure"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import deck_pair  # noqa: E402
 import model_bench  # noqa: E402
-import ngspice  # noqa: E402
 
 DECK = ROOT / "benches/wake.sp"
 MINUTES = 20
-FALLBACK = "Transient op finished"
 
 # The woken run takes pd from the controller; the settled one holds the pin low through 2 kOhm.
 RUNS = {
@@ -27,26 +24,10 @@ class WakeError(Exception):
     pass
 
 
-def run_deck(folder, name, params, environment):
-    place = Path(folder) / name
-    place.mkdir(parents=True, exist_ok=True)
-    text = model_bench.compose(DECK, place, environment["header"], environment["netlist"], params)
-    log = ngspice.run(place, "wake", text, MINUTES, label=f"wake deck, {name}")
-    return ngspice.figures(log), FALLBACK in log
-
-
-def read(figures, run):
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise WakeError(f"the {run} run printed no {', '.join(missing)}")
-    if not all(math.isfinite(figures[name]) for name in NAMES):
-        raise WakeError(f"the {run} run printed a figure that is not finite")
-    return figures
-
-
 def compare(woken, settled, vddd):
     """Wake row and its companions, from the two runs' figures."""
-    woken, settled = read(woken, "woken"), read(settled, "settled")
+    woken = deck_pair.need(woken, NAMES, "woken", WakeError)
+    settled = deck_pair.need(settled, NAMES, "settled", WakeError)
     if woken["pd_before_release"] < 0.9 * vddd:
         raise WakeError("the woken channel was not powered down before the release")
     if settled["pd_before_release"] > 0.1 * vddd:
@@ -65,10 +46,7 @@ def main():
     try:
         environment = model_bench.environment_from(os.environ)
         vddd = float(os.environ.get("SIGNOFF_VDDD", environment["vdd"]))
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-            runs = {name: pool.submit(run_deck, environment["folder"], name, params, environment)
-                    for name, params in RUNS.items()}
-            results = {name: run.result() for name, run in runs.items()}
+        results = deck_pair.run_all(DECK, RUNS, environment, MINUTES)
         figures = compare(results["woken"][0], results["settled"][0], vddd)
         figures["op_fallbacks"] = sum(fell for _, fell in results.values())
     except (WakeError, model_bench.BenchError, ValueError, OSError) as error:

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,12 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/measure"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import deck_pair  # noqa: E402
 import model_bench  # noqa: E402
-import ngspice  # noqa: E402
 
 DECK = ROOT / "benches/walk.sp"
 MINUTES = 30
-FALLBACK = "Transient op finished"
 
 # The same three hits, short and 20 ns wide
 RUNS = {
@@ -29,27 +26,10 @@ class WalkError(Exception):
     pass
 
 
-def run_deck(folder, name, params, environment):
-    place = Path(folder) / name
-    place.mkdir(parents=True, exist_ok=True)
-    text = model_bench.compose(DECK, place, environment["header"], environment["netlist"], params)
-    log = ngspice.run(place, "walk", text, MINUTES, label=f"walk deck, {name}")
-    return ngspice.figures(log), FALLBACK in log
-
-
-def read(figures, run):
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise WalkError(f"the {run} run printed no {', '.join(missing)}")
-    if not all(math.isfinite(figures[name]) for name in NAMES):
-        raise WalkError(f"the {run} run printed a figure that is not finite")
-    return figures
-
-
 def compare(short, full):
     """Walk of each short hit against the same hit 20 ns wide: the change of the hit time that its
     crossing gives, less the change of its own interval (ps)."""
-    short, full = read(short, "short"), read(full, "full")
+    short, full = deck_pair.need(short, NAMES, "short", WalkError), deck_pair.need(full, NAMES, "full", WalkError)
     if abs(short["period_ps"] - full["period_ps"]) > 1e-6:
         raise WalkError("the two runs have different clock periods")
     bin_ps = full["period_ps"] / 64
@@ -67,10 +47,7 @@ def compare(short, full):
 def main():
     try:
         environment = model_bench.environment_from(os.environ)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-            runs = {name: pool.submit(run_deck, environment["folder"], name, params, environment)
-                    for name, params in RUNS.items()}
-            results = {name: run.result() for name, run in runs.items()}
+        results = deck_pair.run_all(DECK, RUNS, environment, MINUTES)
         figures = compare(results["short"][0], results["full"][0])
         figures["op_fallbacks"] = sum(fell for _, fell in results.values())
     except (WalkError, model_bench.BenchError, ValueError, OSError) as error:
