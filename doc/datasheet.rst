@@ -412,9 +412,10 @@ Short hits
 The hit clocks a flop in the steering cell, so a hit has to stay high only until the flop's
 slave has taken the edge. Once it has, the charge starts the same way whatever the width. We
 state a minimum hit width of 200 ps at every corner, between the 50% points of 100 ps edges
-behind 2 kOhm. The steering cell alone, drawn and extracted, with ideal unit currents and the
-summing nodes held (bench ``runt`` of ``signoff run signoff/steering.toml``, ``.ci/run`` at commit ea730b6), sweeps
-the width in 10 ps steps from 20 to 400 ps and then 0.5, 0.7, 1, 2, 3, 5 and 20 ns:
+behind 2 kOhm. The steering cell alone, drawn and extracted, with ideal unit currents loaded by
+the drawn mirror's output capacitance and the summing nodes held (bench ``runt``, ``signoff sim
+signoff/steering.toml runt --corner C`` at commit dc92bea), sweeps the width in 10 ps steps from
+20 to 400 ps and then 0.5, 0.7, 1, 2, 3, 5 and 20 ns:
 
 .. list-table::
    :header-rows: 1
@@ -435,12 +436,12 @@ the width in 10 ps steps from 20 to 400 ps and then 0.5, 0.7, 1, 2, 3, 5 and 20 
    * - Largest change of the charge start against a 20 ns hit, from 200 ps up (ps, row
        runt_delay, at most 5)
      - 0.27
-     - 0.75
-     - 0.28
+     - 0.88
+     - 0.47
    * - Charge start after the hit's 50% point, 20 ns hit (ps)
      - 441
      - 693
-     - 320
+     - 321
 
 Every swept width from 200 ps up converts at every corner (row short_hit_capture). A
 time-over-threshold front end near its threshold gives short pulses whose width follows the

@@ -118,12 +118,15 @@ The drawn blocks alone, in their own configurations of the same run:
 | `signoff/integrator.toml`, phase_margin (deg) | at least 55 | 64.6 | 65.6 | 64.4 |
 | `signoff/mirror.toml`, stretch_spread of the drawn mirror alone, 12 samples | at most 3% | 1.32% | 1.49% | 1.15% |
 | `signoff/steering.toml`, powerdown_current of the drawn steering cell (uA) | at most 5 | 0.002 | 0.0002 | 0.106 |
-| `signoff/steering.toml`, runt_delay, charge start against a 20 ns hit from 200 ps up (ps, our own) | at most 5 | 0.27 | 0.75 | 0.28 |
+| `signoff/steering.toml`, runt_delay, charge start against a 20 ns hit from 200 ps up (ps, our own) | at most 5 | 0.27 | 0.88 | 0.47 |
 | `signoff/steering.toml`, short_hit_capture, lost hits of 200 ps and more (our own) | at most 0 | 0 | 0 | 0 |
 | Widest lost and narrowest converted hit, steering cell alone (ps, runt) | | 100, 110 | 140, 150 | 60, 70 |
 
-The stated minimum hit width is 200 ps at every corner. The mirror alone holds each output at
-0.55 V through a copy of its steering switch (bench `ratio`).
+The stated minimum hit width is 200 ps at every corner. The runt rows and the lost and converted
+widths come from `signoff sim signoff/steering.toml runt --corner C` at commit dc92bea, whose
+bench loads the unit outputs with the drawn mirror's capacitance (150 and 3 fF in place of 250 and
+10 fF in the run of ea730b6, which read 0.27, 0.75 and 0.28 ps). The mirror alone holds each
+output at 0.55 V through a copy of its steering switch (bench `ratio`).
 
 Other figures of the same runs:
 
