@@ -117,14 +117,14 @@ the mirror and the steering cell were drawn. The source column says what was sim
      - ps
      - 94.8 to 100.6 at typ, 91.8 to 103.6
      - T
-   * - Time error at the earlier interior phase, after two-point calibration
+   * - Time error at the earlier interior phase, after two-point calibration at the same corner
      - -1.70
      - -0.02
      - 0.90
      - ps
      - within 35
      - T
-   * - Time error at the later interior phase, after two-point calibration
+   * - Time error at the later interior phase, after two-point calibration at the same corner
      - -2.25
      - 0.32
      - 1.21
@@ -400,7 +400,9 @@ runs (the model bench of ``.ci/run`` at commit ea730b6; the comparator delays at
 The raw code grows by 64 counts per clock period of interval, from 84 to 148 over the window at
 typ. The conversion bench's intervals of 7.28, 8.65, 10.12 and 11.49 ns give 91, 105, 120 and 134
 at every corner. The hit time is the edge marked by
-mark less the calibrated interval of the code (``scripts/calibrate.py``).
+mark less the calibrated interval of the code (``scripts/calibrate.py``). The calibration holds at
+the supply and temperature at which it was taken, because its offset moves with both, so it is
+repeated when either moves.
 
 The dead time from a hit to the next arm is t_int + (code + 18) T, 0.84 us on average over the
 window and 1.04 us at the longest code at typ. A non-paralysable dead time tau loses n tau / (1 +

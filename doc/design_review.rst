@@ -353,3 +353,9 @@ integrator extracted and the other cells as schematics.
        and 9.1 ps when the transistors ran the five hits in one deck).
      - ``model_agreement`` at typ, and ``make agreement`` at the three corners, recorded in
        ``doc/agreement.rst``.
+   * - DR-36
+     - A channel calibrated at one supply and temperature and run at another misses the
+       time-error rows, because the offset moves with both.
+     - serious
+     - Datasheet and README say the calibration is repeated when either moves.
+     - Datasheet (Conversion), README.

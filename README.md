@@ -51,7 +51,9 @@ virtual grounds, their drains move by millivolts rather than by the whole output
 
 The controller adds `code[7:0]`, `valid`, `overflow` and `mark` for the chip. `mark` is high
 for exactly the clock cycle that starts at E2, so the chip latches its coarse time with it. The
-hit time is that edge less the calibrated interval of the code.
+hit time is that edge less the calibrated interval of the code. The calibration holds at the
+supply and temperature at which it was taken, because its offset moves with both, so it is
+repeated when either moves.
 
 ## Results
 
